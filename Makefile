@@ -1,0 +1,75 @@
+# Veetra build, benches and sign-off
+
+CELLS := lna_stage lna_bias lna_fastcharge lna_buffer
+BENCHES := ac noise stability supply wake loop
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON := python3
+
+# Transformer: 6 nH primary, 1.06 nH secondary, k 0.25, tank QL 2.6
+XFMR_ARGS := --freq 2.44e9 --inductance 6n --ratio 0.42 --k 0.25 --q 10 --tank-q 2.6
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all deps netlists xfmr rtl build benches check test signoff clean
+
+all: build benches
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+build: deps netlists xfmr rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits without a netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem -N $*.spice $<
+	test -s $@
+
+# Built next to the committed model, from a folder where --out reads the same,
+# so that the first lines agree
+xfmr: build/spice/lna_xfmr.spice
+
+build/spice/lna_xfmr.spice: veetra/xfmr.py veetra/units.py Makefile
+	mkdir -p build/spice
+	cd build && PYTHONPATH=$(CURDIR) $(PYTHON) -m veetra.xfmr $(XFMR_ARGS) --out spice/lna_xfmr.spice > spice/lna_xfmr.txt
+
+# Copies a fresh model over the committed one after a change of XFMR_ARGS
+xfmr-update: build/spice/lna_xfmr.spice
+	cp $< spice/lna_xfmr.spice
+
+rtl: build/rtl/lna_seq.vvp
+
+build/rtl/lna_seq.vvp: rtl/lna_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s lna_seq -o $@ $<
+
+# One run of each bench at typical, and the table of their figures
+benches: build
+	rm -f build/results_tt.txt build/bench_seconds.txt
+	for bench in $(BENCHES); do \
+	    /usr/bin/time -f "$$bench %e s" -a -o build/bench_seconds.txt \
+	        signoff sim signoff/lna.toml $$bench --corner tt > build/bench_$$bench.log 2>&1 || exit 1; \
+	    grep "^$$bench tt:" build/bench_$$bench.log >> build/results_tt.txt || exit 1; \
+	done
+	cat build/results_tt.txt
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    signoff run $$config || exit 1; \
+	done
+
+check: build test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+* Veetra noise bench: noise figure at 2.44 GHz from .noise, source at 290 K
+
+.include ../spice/lna.spice
+.include iref_source.spice
+.include common.spice
+.include pins.spice
+
+Ven en_drive 0 {vddd}
+Vfc fc_drive 0 0
+
+* The source resistor is noiseless here: its noise is added at 290 K in the
+* measurement, whatever the corner's temperature.
+Vsource emf 0 dc 0 ac 1
+Rsource emf rfin 50 noisy=0
+xdut rfin out en fc iref vdda 0 lna
+Cload out 0 200f
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 3 2.43e9 2.45e9
+wrdata noise_ac.txt v(emf) v(out)
+noise v(out) Vsource lin 3 2.43e9 2.45e9
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,38 @@
+* Veetra wake bench: wake edge to output within 1 dB of final, sequencer co-simulated
+
+.include ../spice/lna.spice
+.include iref_source.spice
+.include common.spice
+.include seq_cosim.spice
+
+* 32 MHz clock, power-on reset and the wake request, each through its driver's resistance
+Vclock clock_source 0 pulse(0 {vddd} 5n 1n 1n 14.625n 31.25n)
+Rclock clock_source clk 100
+Vreset reset_source 0 pwl(0 0 50n 0 51n {vddd})
+Rreset reset_source rst_n 1k
+Vwake wake_source 0 pwl(0 0 300n 0 301n {vddd})
+Rwake wake_source wake 1k
+
+* count strap = 8, fast charge for 250 ns
+Rcount0 count0 0 10k
+Rcount1 count1 0 10k
+Rcount2 count2 0 10k
+Rcount3 count3 vddd 10k
+
+xsequencer clk rst_n wake count0 count1 count2 count3 en fc vddd 0 lna_seq_cosim
+
+* -40 dBm available at 2.44 GHz from 50 ohm
+Vsource emf 0 dc 0 sin(0 6.3246m 2.44g)
+Rsource emf rfin 50
+xdut rfin out en fc iref vdda 0 lna
+Cload out 0 200f
+
+.control
+* XSPICE devices set trtol to 1; the default keeps the RF steps accurate enough and the run short
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+tran 20p 2.2u 0 20p
+wrdata wake.txt v(wake) v(en) v(out)
+.endc
+.end

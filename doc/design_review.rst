@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, in two rounds. They worked
+concrete cases through it and reported only faults they could show. The first
+round covered ordinary operation, limits and mode changes, and the budgets. The
+second round added three cases on the bias loop and power-down. Each row gives
+the failing case, how bad it is, what we changed, and the run that now covers
+it. Where a row names a figure, it comes from the schematic netlists at the
+corners shown, run with ``signoff sim signoff/lna.toml BENCH``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The noise budget assumed inductive degeneration with a gate coil. With
+       none, the input loop keeps its reactance and M1's term roughly doubles,
+       which puts NF near 5 dB at ss_hot.
+     - high
+     - M1's term is budgeted with the loop reactance kept in. In the design, C_in
+       was cut to about 0.9 pF and Cc raised to 6 pF (see the design failures).
+     - noise bench at every corner (row nf): 4.4 dB at ss_hot. The model and
+       its agreement row are not built yet (pending).
+   * - 2
+     - The gain reference was open, and the two readings differ by 6 dB.
+     - high
+     - Gain is referred to the source's available voltage (EMF/2) in one
+       function, ``veetra.measure.gain_db``, which the ac and wake benches call.
+     - known-answer test: a 50 ohm source into 50 ohm reads 0 dB
+       (``tests/test_measure.py``).
+   * - 3
+     - With Rq in series with Ct, the low-resistance corner raised the tank Q,
+       and Re Z_in went negative near 2.1 GHz at ff_cold (K = -1.9).
+     - high
+     - Rq is across the tank, and the sizing tool refuses k·QL above 0.7; the
+       design sits at 0.65.
+     - stability bench at every corner (rows rollett_k, delta): K 2.6 or more;
+       ac bench prints rin_min_ohm, 13 ohm or more.
+   * - 4
+     - Power-down sank iref to ground, hiding 25 to 44 uA from the supply
+       figure.
+     - high
+     - A pfet switch opens the iref path in power-down. The benches feed iref
+       from a pfet source on vdda, whose own reference sits on a separate
+       supply, so both supply figures count iref and nothing else.
+     - supply bench at every corner (row powerdown_current): 0.35 uA at ff_hot.
+   * - 5
+     - The mirror diode did not see M1's drain voltage, so the stage current
+       rose with vdda, to 3.4 to 4.5 mA.
+     - medium
+     - Replica bias: M2r over M1r with its gate on vcas, and a follower closing
+       the loop.
+     - supply bench at every corner prints stage_ma (2.69 to 2.97 mA); goals
+       hold the stage, buffer and bias currents to their budgets at tt.
+   * - 6
+     - A wake figure measured against its own final amplitude passes a dead
+       amplifier or a run cut short.
+     - medium
+     - The measurement fails with no en edge, with a last window not flat
+       within 0.1 dB, and with a final gain under the floor.
+     - measurement tests for each of the three cases (``tests/test_measure.py``).
+   * - 7
+     - Smaller slips in the plan's numbers (bare gate reactance, synchroniser
+       latency, M1's V_DS at ss_cold, CPU time of the wake run).
+     - low
+     - Numbers corrected. The wake bench is timed at tt in the README.
+     - wake bench (en_delay_us 0.08 us); README run times.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - The follower's gate (the replica's drain) had no pull-down. After a wake,
+       leakage from the iref pin could hold it up, so the follower would conduct
+       into vb's pull-down in power-down. A supply bench that measures power-down
+       only before the first wake-up cannot see it.
+     - high
+     - The follower's gate is pulled to ground in power-down like every gate
+       line. The supply bench runs power-down, active, power-down and reports
+       the larger power-down current.
+     - supply bench at every corner (row powerdown_current), second window
+       after 4 us of activity: 0.35 uA at ff_hot.
+   * - 9
+     - At ss_cold the replica's drain sits about 1.6 V up with a regular
+       follower, leaving some 20 mV for the reference source and switch.
+     - high
+     - Low-threshold, wide follower with a small load current. The headroom
+       is a figure of the supply bench with its own row.
+     - supply bench at every corner (row iref_headroom, at least 0.15 V):
+       0.18 V at ss_cold.
+   * - 10
+     - The replica loop (M1r, M2r, follower) could have little phase margin
+       while fc shorts R_f and the follower drives the 5 pF gate node, and no
+       bench looked at it.
+     - medium
+     - No extra compensation was needed: the follower load and the fast-charge
+       switch's resistance keep the second pole away. The loop bench breaks the
+       loop at the follower's gate and measures it with fc low and high.
+     - loop bench at every corner (row bias_loop_phase_margin, at least 45 deg).

@@ -1,0 +1,55 @@
+`timescale 1ns/1ps
+
+// Wake-up sequencer of the LNA, clocked at 32 MHz on its own digital supply.
+// The asynchronous wake request from the microcontroller passes a two-flop
+// synchroniser, and its rising edge asserts en and fc on the same clock edge.
+// fc is released after count clock cycles (count is sampled with the wake edge,
+// and zero gives no pulse), and a falling wake clears both outputs.
+module lna_seq (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       wake,
+    input  logic [3:0] count,
+    output logic       en,
+    output logic       fc
+);
+
+    logic       wake_meta;
+    logic       wake_sync;
+    logic [3:0] remaining;
+
+    // Wake synchroniser
+    // rst_n is released without its own synchroniser. Every flop other than
+    // wake_meta sees its reset value on D until a wake arrives, so a release
+    // close to a clock edge cannot upset the state.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            wake_meta <= 1'b0;
+            wake_sync <= 1'b0;
+        end else begin
+            wake_meta <= wake;
+            wake_sync <= wake_meta;
+        end
+    end
+
+    // Enable and fast-charge timer
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en        <= 1'b0;
+            fc        <= 1'b0;
+            remaining <= 4'd0;
+        end else if (!wake_sync) begin
+            en        <= 1'b0;
+            fc        <= 1'b0;
+            remaining <= 4'd0;
+        end else if (!en) begin
+            en        <= 1'b1;
+            fc        <= (count != 4'd0);
+            remaining <= count;
+        end else if (fc) begin
+            fc        <= (remaining != 4'd1);
+            remaining <= remaining - 4'd1;
+        end
+    end
+
+endmodule

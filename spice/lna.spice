@@ -1,0 +1,14 @@
+* Veetra top level: transformer-feedback cascode LNA with bias, fast charge and output buffer
+
+.include lna_xfmr.spice
+
+.subckt lna rfin out en fc iref vdda vssa
+xstage rfin vg vcas tank src en vdda vssa lna_stage
+xbias iref vb vg vbs vcas en vdda vssa lna_bias
+xfastcharge vb vg fc en vdda vssa lna_fastcharge
+xbuffer tank out vbs vdda vssa lna_buffer
+
+* Inverting connection: the secondary's dot end (s1) is grounded, so the drain
+* current induced in the source winding cancels the input capacitance.
+xxfmr vdda tank vssa src lna_xfmr
+.ends lna

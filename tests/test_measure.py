@@ -1,0 +1,403 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.constants import k as BOLTZMANN
+
+from veetra import measure
+from veetra.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+TONE = 2.44e9
+# 1 - exp(-t/tau) reaches 1 dB below final at t = tau * ln(1 / (1 - 10^(-1/20)))
+SETTLE_TAUS = math.log(1 / (1 - 10 ** (-1 / 20)))
+
+
+def run(*args):
+    return subprocess.run([sys.executable, "-m", "veetra.measure", *args], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, number = line.split(" = ")
+        values[name] = float(number)
+    return values
+
+
+def assert_cli_error(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("veetra.measure"), result.stderr
+    assert "error:" in lines[0]
+    assert message in lines[0]
+
+
+def simulate(deck, folder):
+    result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def write_wrdata(path, scale_name, scale, vectors):
+    """A file in the layout that wrdata writes with wr_singlescale and wr_vecnames."""
+    names = [scale_name]
+    columns = [np.asarray(scale, dtype=float)]
+    for name, values in vectors.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(values.astype(float))
+    table = np.column_stack(columns)
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        np.savetxt(handle, table, fmt="% .8e", delimiter=" ")
+
+
+# Reader
+
+def test_reader_on_ngspice_output(tmp_path):
+    simulate("matched_load.cir", tmp_path)
+    data = measure.read_wrdata(tmp_path / "matched_ac.txt")
+    assert list(data) == ["frequency", "v(emf)", "v(rfin)", "v(out)"]
+    assert data["frequency"][0] == 0.5e9 and data["frequency"][-1] == 6e9
+    assert len(data["frequency"]) == 56
+    assert np.iscomplexobj(data["v(out)"])
+    assert np.allclose(data["v(out)"], 0.5)
+
+
+def test_reader_keeps_real_vectors(tmp_path):
+    path = tmp_path / "mixed.txt"
+    write_wrdata(path, "frequency", [1e9, 2e9],
+                 {"v(a)": [1 + 2j, 3 - 4j], "m": [5.0, 6.0], "v(b)": [7j, 8.0 + 0j]})
+    data = measure.read_wrdata(path)
+    assert np.array_equal(data["v(a)"], [1 + 2j, 3 - 4j])
+    assert not np.iscomplexobj(data["m"]) and np.array_equal(data["m"], [5, 6])
+    assert np.array_equal(data["v(b)"], [7j, 8])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.txt", "no such file"),
+    ("empty.txt", "empty file"),
+    ("header_only.txt", "no data rows"),
+    ("no_header.txt", "no vector names"),
+    ("garbled_columns.txt", "line 3 has 6 fields but the header names 7 columns"),
+    ("garbled_field.txt", "line 3: '5.00000000e-' is not a number"),
+    ("nan_field.txt", "line 3: nan in column v(rfin) is not a finite number"),
+    ("no_singlescale.txt", "appears twice"),
+])
+def test_reader_rejects(case, message):
+    with pytest.raises(MeasureError, match=message.replace("(", r"\(").replace(")", r"\)")):
+        measure.read_wrdata(CASES / case)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.txt", "no such file"),
+    ("empty.txt", "empty file"),
+    ("garbled_columns.txt", "fields"),
+    ("garbled_field.txt", "is not a number"),
+])
+def test_cli_rejects_bad_files(case, message):
+    assert_cli_error(run("ac", str(CASES / case), "--rs", "50"), message)
+
+
+def test_cli_rejects_wrong_kind_of_file(tmp_path):
+    simulate("pad_noise.cir", tmp_path)
+    assert_cli_error(run("wake", str(tmp_path / "pad_ac.txt"), "--tone", "2.44e9",
+                         "--available", "0.01", "--threshold", "0.9", "--floor-db", "12"),
+                     "scale is frequency, expected time")
+    assert_cli_error(run("noise", "--ac", str(tmp_path / "pad_ac.txt"),
+                         "--noise", str(tmp_path / "pad_ac.txt"), "--rs", "50"),
+                     "no vector onoise_spectrum")
+
+
+@pytest.mark.parametrize("args, message", [
+    (["ac", "x.txt"], "--rs"),
+    (["ac", "x.txt", "--rs", "-50"], "argument --rs"),
+    (["ac", "x.txt", "--rs", "fifty"], "argument --rs"),
+    (["stability", "--port1", "a.txt", "--z0", "50"], "--port2"),
+    (["sparams"], "argument BENCH"),
+])
+def test_cli_rejects_bad_arguments(args, message):
+    assert_cli_error(run(*args), message)
+
+
+# Gain and input match
+
+def test_matched_source_reads_0_db(tmp_path):
+    simulate("matched_load.cir", tmp_path)
+    values = figures(run("ac", str(tmp_path / "matched_ac.txt"), "--rs", "50"))
+    assert values["gain_db"] == pytest.approx(0, abs=1e-6)
+    assert values["s11_db"] < -40
+    assert values["rin_min_ohm"] == pytest.approx(50, rel=1e-6)
+
+
+def test_gain_is_referred_to_half_the_emf():
+    emf = np.array([0.2 * np.exp(0.7j)])
+    assert measure.gain_db(emf / 2, emf)[0] == pytest.approx(0, abs=1e-12)
+    assert measure.gain_db(emf, emf)[0] == pytest.approx(6.0206, abs=1e-4)
+    assert measure.gain_db(emf * 1j / 20, emf)[0] == pytest.approx(-20, abs=1e-9)
+
+
+@pytest.mark.parametrize("load, reflection", [(100, 1 / 3), (25, -1 / 3), (50j, 1j)])
+def test_input_impedance_and_s11(load, reflection):
+    emf = np.array([0.3 - 0.4j])
+    v_in = emf * load / (load + 50)
+    assert measure.input_impedance(v_in, emf, 50)[0] == pytest.approx(load, abs=1e-9)
+    assert measure.s11(v_in, emf)[0] == pytest.approx(reflection, abs=1e-12)
+
+
+def test_pad_gain_and_match(tmp_path):
+    simulate("pad_noise.cir", tmp_path)
+    values = figures(run("ac", str(tmp_path / "pad_ac.txt"), "--rs", "50",
+                         "--rin-band", "2.4e9", "2.48e9"))
+    assert values["gain_db"] == pytest.approx(-3.0103, abs=1e-3)
+    assert values["s11_db"] < -40
+    assert values["rin_min_ohm"] == pytest.approx(50, rel=1e-5)
+
+
+def test_ac_rejects_band_outside_sweep(tmp_path):
+    simulate("pad_noise.cir", tmp_path)
+    assert_cli_error(run("ac", str(tmp_path / "pad_ac.txt"), "--rs", "50"),
+                     "is not covered by the sweep")
+    assert_cli_error(run("ac", str(tmp_path / "pad_ac.txt"), "--rs", "50", "--freq", "2.5e9",
+                         "--rin-band", "2.4e9", "2.48e9"), "outside the sweep")
+
+
+# Worst over a band
+
+FREQ = np.array([2.30e9, 2.40e9, 2.42e9, 2.44e9, 2.46e9, 2.48e9, 2.60e9])
+
+
+@pytest.mark.parametrize("values, worst, at", [
+    ([0.0, -20, -18, -15, -12, -9, 0.0], -9, 2.48e9),
+    ([0.0, -9, -12, -15, -18, -20, 0.0], -9, 2.40e9),
+    ([0.0, -20, -7, -15, -12, -9, 0.0], -7, 2.42e9),
+])
+def test_band_max_in_both_orders(values, worst, at):
+    assert measure.band_max(FREQ, values, 2.40e9, 2.48e9) == (worst, at)
+
+
+@pytest.mark.parametrize("values, least, at", [
+    ([1.0, 5, 4, 3, 2, 1.5, 0.5], 1.5, 2.48e9),
+    ([0.5, 1.5, 2, 3, 4, 5, 1.0], 1.5, 2.40e9),
+])
+def test_band_min_in_both_orders(values, least, at):
+    assert measure.band_min(FREQ, values, 2.40e9, 2.48e9) == (least, at)
+
+
+def test_band_without_points():
+    with pytest.raises(MeasureError, match="no point"):
+        measure.band_max(FREQ, np.zeros(7), 2.50e9, 2.55e9)
+    with pytest.raises(MeasureError, match="not covered"):
+        measure.band_max(FREQ, np.zeros(7), 2.40e9, 2.70e9)
+    with pytest.raises(MeasureError, match="empty"):
+        measure.band_max(FREQ, np.zeros(7), 2.48e9, 2.40e9)
+
+
+# Noise figure
+
+def test_noise_figure_analytic():
+    rs = 50
+    h = np.array([0.3 - 0.4j])
+    source = 4 * BOLTZMANN * 290 * rs * abs(h[0]) ** 2
+    assert measure.noise_figure_db(np.sqrt(source), h, rs)[0] == pytest.approx(3.0103, abs=1e-4)
+    assert measure.noise_figure_db(np.sqrt(3 * source), h, rs)[0] == pytest.approx(6.0206, abs=1e-4)
+    assert measure.noise_figure_db(np.array([0.0]), h, rs)[0] == 0
+
+
+def test_noise_figure_of_3_db_pad(tmp_path):
+    simulate("pad_noise.cir", tmp_path)
+    values = figures(run("noise", "--ac", str(tmp_path / "pad_ac.txt"),
+                         "--noise", str(tmp_path / "pad_noise.txt"), "--rs", "50"))
+    assert values["nf_db"] == pytest.approx(3.0103, abs=0.005)
+
+
+def test_noise_cli_synthetic(tmp_path):
+    freq = np.array([2.40e9, 2.44e9, 2.48e9])
+    h = np.array([2.0, 4.0 - 3.0j, 6.0])
+    source = 4 * BOLTZMANN * 290 * 50 * np.abs(h) ** 2
+    write_wrdata(tmp_path / "ac.txt", "frequency", freq,
+                 {"v(emf)": np.full(3, 2.0 + 0j), "v(out)": 2 * h})
+    write_wrdata(tmp_path / "noise.txt", "frequency", freq,
+                 {"onoise_spectrum": np.sqrt(3 * source)})
+    values = figures(run("noise", "--ac", str(tmp_path / "ac.txt"),
+                         "--noise", str(tmp_path / "noise.txt"), "--rs", "50"))
+    assert values["nf_db"] == pytest.approx(6.0206, abs=1e-3)
+
+
+# S-parameters and stability
+
+def port_runs(s, emf1=0.7 * np.exp(0.3j), emf2=1.3 * np.exp(-1j)):
+    """Node voltages of the two runs for a network s[f, i, j]."""
+    first = (np.full(len(s), emf1), (1 + s[:, 0, 0]) * emf1 / 2, s[:, 1, 0] * emf1 / 2)
+    second = (np.full(len(s), emf2), s[:, 0, 1] * emf2 / 2, (1 + s[:, 1, 1]) * emf2 / 2)
+    return first, second
+
+
+def test_two_port_places_every_term():
+    s = np.array([[[0.3 + 0.1j, 0.05j], [3 - 1j, -0.2j]]])
+    network = measure.two_port([2.44e9], *port_runs(s), z0=50)
+    assert np.allclose(network.s, s, atol=1e-12)
+
+
+def test_series_resistor():
+    # 50 ohm in series between two 50 ohm ports
+    s = np.array([[[1 / 3, 2 / 3], [2 / 3, 1 / 3]]], dtype=complex)
+    network = measure.two_port([1e9], *port_runs(s), z0=50)
+    assert network.s[0, 0, 0] == pytest.approx(1 / 3)
+    assert network.s[0, 1, 0] == pytest.approx(2 / 3)
+    assert measure.rollett_k(network)[0] == pytest.approx(1.0, abs=1e-9)
+    assert measure.delta_magnitude(network)[0] == pytest.approx(1 / 3, abs=1e-9)
+
+
+@pytest.mark.parametrize("losses, at", [([1.5, 2.0, 3.0], 1e9), ([3.0, 2.0, 1.5], 5e9)])
+def test_attenuator_stability_in_both_orders(tmp_path, losses, at):
+    # matched pad of power loss L: K = (L^2 + 1) / (2 L), |delta| = 1 / L
+    freq = np.array([1e9, 3e9, 5e9])
+    s = np.zeros((3, 2, 2), dtype=complex)
+    s[:, 0, 1] = s[:, 1, 0] = 1 / np.sqrt(losses)
+    first, second = port_runs(s)
+    for name, (emf, v1, v2) in (("port1.txt", first), ("port2.txt", second)):
+        write_wrdata(tmp_path / name, "frequency", freq, {"v(emf)": emf, "v(p1)": v1, "v(p2)": v2})
+    values = figures(run("stability", "--port1", str(tmp_path / "port1.txt"),
+                         "--port2", str(tmp_path / "port2.txt"), "--z0", "50",
+                         "--band", "1e9", "5e9"))
+    assert values["k_min"] == pytest.approx((1.5**2 + 1) / 3, abs=1e-5)
+    assert values["k_min_ghz"] == pytest.approx(at / 1e9)
+    assert values["delta_max"] == pytest.approx(1 / 1.5, abs=1e-5)
+    assert values["delta_max_ghz"] == pytest.approx(at / 1e9)
+
+
+def test_pad_stability_from_ngspice(tmp_path):
+    simulate("pad_port1.cir", tmp_path)
+    simulate("pad_port2.cir", tmp_path)
+    values = figures(run("stability", "--port1", str(tmp_path / "pad_port1.txt"),
+                         "--port2", str(tmp_path / "pad_port2.txt"), "--z0", "50"))
+    assert values["k_min"] == pytest.approx(1.25, abs=1e-5)
+    assert values["delta_max"] == pytest.approx(0.5, abs=1e-5)
+
+
+def test_stability_rejects_unequal_sweeps(tmp_path):
+    s = np.zeros((2, 2, 2), dtype=complex)
+    s[:, 0, 1] = s[:, 1, 0] = 0.5
+    first, second = port_runs(s)
+    write_wrdata(tmp_path / "port1.txt", "frequency", [1e9, 2e9],
+                 dict(zip(("v(emf)", "v(p1)", "v(p2)"), first)))
+    write_wrdata(tmp_path / "port2.txt", "frequency", [1e9, 3e9],
+                 dict(zip(("v(emf)", "v(p1)", "v(p2)"), second)))
+    assert_cli_error(run("stability", "--port1", str(tmp_path / "port1.txt"),
+                         "--port2", str(tmp_path / "port2.txt"), "--z0", "50",
+                         "--band", "1e9", "2e9"), "different frequencies")
+
+
+# Wake-up
+
+def wake_record(tau=60e-9, wake_at=50e-9, enable_at=200e-9, end=1.2e-6, final=0.05,
+                enable=True, wake=True, step=10e-12):
+    """A tone whose amplitude rises as 1 - exp(-t/tau) after the en edge, on a jittered time step."""
+    generator = np.random.default_rng(7)
+    steps = step * (0.5 + generator.random(int(end / step * 1.1)))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= end]
+    time[-1] = end
+
+    def edge(at):
+        return 1.8 * np.clip((time - at) / 200e-12 + 0.5, 0, 1)
+
+    amplitude = np.where(time > enable_at, final * (1 - np.exp(-(time - enable_at) / tau)), 0)
+    out = 0.95 + amplitude * np.sin(2 * np.pi * TONE * time + 0.4)
+    wake_wave = edge(wake_at) if wake else np.zeros_like(time)
+    enable_wave = edge(enable_at) if enable else np.zeros_like(time)
+    return time, wake_wave, enable_wave, out
+
+
+WAKE = dict(tone=TONE, available=0.01, threshold=0.9, floor_db=12)
+
+
+def test_envelope_of_steady_tone():
+    time = np.linspace(0, 100e-9, 40001)
+    ends, amplitude = measure.envelope(time, 0.4 + 0.02 * np.cos(2 * np.pi * TONE * time), TONE)
+    assert ends[-1] == pytest.approx(100e-9)
+    assert np.diff(ends) == pytest.approx(1 / TONE)
+    assert amplitude == pytest.approx(0.02, rel=1e-3)
+
+
+def test_rising_edge():
+    time = np.array([0, 1, 2, 3, 4.0])
+    assert measure.rising_edge(time, [0, 0, 1, 1, 0], 0.25) == pytest.approx(1.25)
+    assert measure.rising_edge(time, [1, 1, 0, 0, 0], 0.5) is None
+
+
+def test_settling_known_answer():
+    result = measure.settling(*wake_record(), **WAKE)
+    expected = (200e-9 - 50e-9 + SETTLE_TAUS * 60e-9) * 1e6
+    assert result["wake_us"] == pytest.approx(expected, abs=1e-3)
+    assert result["en_delay_us"] == pytest.approx(0.15, abs=1e-5)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(0.05 / 0.01), abs=0.05)
+
+
+def test_settling_scales_with_tau():
+    result = measure.settling(*wake_record(tau=30e-9, end=0.8e-6), **WAKE)
+    expected = (200e-9 - 50e-9 + SETTLE_TAUS * 30e-9) * 1e6
+    assert result["wake_us"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_wake_fails_without_en_edge():
+    with pytest.raises(MeasureError, match="no rising edge of en"):
+        measure.settling(*wake_record(enable=False), **WAKE)
+
+
+def test_wake_fails_without_wake_edge():
+    with pytest.raises(MeasureError, match="no rising edge of wake"):
+        measure.settling(*wake_record(wake=False), **WAKE)
+
+
+def test_wake_fails_when_last_window_is_not_flat():
+    # the last 100 ns run from 3 to 4.7 time constants after en and rise by about 0.36 dB
+    with pytest.raises(MeasureError, match="not flat"):
+        measure.settling(*wake_record(end=480e-9), **WAKE)
+
+
+def test_wake_fails_below_gain_floor():
+    with pytest.raises(MeasureError, match="below the floor"):
+        measure.settling(*wake_record(final=0.03), **WAKE)
+
+
+def test_wake_fails_on_dead_output():
+    time, wake, enable, out = wake_record()
+    with pytest.raises(MeasureError, match="no tone"):
+        measure.settling(time, wake, enable, np.full_like(time, 0.95), **WAKE)
+
+
+def test_wake_fails_when_always_on():
+    time, wake, enable, _ = wake_record()
+    out = 0.95 + 0.05 * np.sin(2 * np.pi * TONE * time)
+    with pytest.raises(MeasureError, match="no wake-up was seen"):
+        measure.settling(time, wake, enable, out, **WAKE)
+
+
+def test_wake_cli(tmp_path):
+    time, wake, enable, out = wake_record(tau=20e-9, wake_at=20e-9, enable_at=70e-9, end=400e-9)
+    write_wrdata(tmp_path / "wake.txt", "time", time, {"v(wake)": wake, "v(en)": enable, "v(out)": out})
+    values = figures(run("wake", str(tmp_path / "wake.txt"), "--tone", "2.44G",
+                         "--available", "10m", "--threshold", "0.9", "--floor-db", "12"))
+    assert list(values) == ["wake_us", "gain_db", "en_delay_us"]
+    assert values["wake_us"] == pytest.approx(0.05 + SETTLE_TAUS * 0.02, abs=1e-3)
+    assert values["en_delay_us"] == pytest.approx(0.05, abs=1e-5)
+    assert values["gain_db"] == pytest.approx(13.98, abs=0.05)
+
+    result = run("wake", str(tmp_path / "wake.txt"), "--tone", "2.44G", "--available", "10m",
+                 "--threshold", "0.9", "--floor-db", "15")
+    assert_cli_error(result, "below the floor of 15 dB")

@@ -1,0 +1,477 @@
+"""Figures of the LNA benches from ngspice wrdata files."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+import skrf
+from scipy.constants import k as BOLTZMANN
+
+from veetra.units import Parser, argument_value
+
+T0 = 290.0
+
+# An exact match would print -inf, which no reader takes as a number
+DB_FLOOR = -300.0
+
+# Samples per RF period for the envelope
+ENVELOPE_SAMPLES = 32
+
+SETTLED_DB = 1.0
+FLAT_DB = 0.1
+
+# Relative slack on a frequency that must lie inside a sweep
+EDGE_TOLERANCE = 1e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Reader
+
+def read_wrdata(path):
+    """Read a file written by wrdata with wr_singlescale and wr_vecnames.
+
+    Returns {name: array} in file order, with the scale first. A complex
+    vector takes two columns under one name (real, imaginary) and comes back
+    complex.
+    """
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise MeasureError(f"{path}: empty file")
+
+    header_line, names = numbered[0]
+    if all(is_number(name) for name in names):
+        raise MeasureError(f"{path}: line {header_line} has no vector names; "
+                           f"write the file with wr_vecnames set")
+    rows = numbered[1:]
+    if not rows:
+        raise MeasureError(f"{path}: header but no data rows")
+
+    # column groups
+    groups = []
+    column = 1
+    while column < len(names):
+        name = names[column]
+        width = 2 if column + 1 < len(names) and names[column + 1] == name else 1
+        if column + width < len(names) and names[column + width] == name:
+            raise MeasureError(f"{path}: {name} takes more than two columns")
+        groups.append((name, column, width))
+        column += width
+    seen = [names[0]] + [name for name, _, _ in groups]
+    repeated = sorted({name for name in seen if seen.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: vector {repeated[0]} appears twice; "
+                           f"write the file with wr_singlescale set")
+
+    for number, fields in rows:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields "
+                               f"but the header names {len(names)} columns")
+    try:
+        table = np.array([fields for _, fields in rows], dtype=float)
+    except ValueError:
+        for number, fields in rows:
+            for field in fields:
+                if not is_number(field):
+                    raise MeasureError(f"{path}: line {number}: {field!r} is not a number") from None
+        raise
+    if not np.all(np.isfinite(table)):
+        row, col = np.argwhere(~np.isfinite(table))[0]
+        raise MeasureError(f"{path}: line {rows[row][0]}: {rows[row][1][col]} in column "
+                           f"{names[col]} is not a finite number")
+
+    scale = table[:, 0]
+    if np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{path}: the scale {names[0]} goes backwards")
+
+    data = {names[0]: scale}
+    for name, column, width in groups:
+        if width == 2:
+            data[name] = table[:, column] + 1j * table[:, column + 1]
+        else:
+            data[name] = table[:, column]
+    return data
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def scale_of(data, path, expected):
+    name = next(iter(data))
+    if name != expected:
+        raise MeasureError(f"{path}: scale is {name}, expected {expected}")
+    return data[name]
+
+
+def vector(data, path, name, complex_values=None):
+    if name not in data:
+        raise MeasureError(f"{path}: no vector {name} (has {', '.join(data)})")
+    values = data[name]
+    if complex_values is True and not np.iscomplexobj(values):
+        raise MeasureError(f"{path}: {name} is real; an AC run writes it complex")
+    if complex_values is False and np.iscomplexobj(values):
+        raise MeasureError(f"{path}: {name} is complex; expected a transient vector")
+    return values
+
+
+# Basic definitions
+
+def db20(values):
+    magnitude = np.abs(values)
+    with np.errstate(divide="ignore"):
+        return np.maximum(20 * np.log10(magnitude), DB_FLOOR)
+
+
+def gain_db(v_out, v_emf):
+    """Voltage gain against the available voltage, half the source EMF."""
+    v_emf = nonzero(v_emf, "source EMF")
+    return db20(v_out / (np.abs(v_emf) / 2))
+
+
+def input_impedance(v_in, v_emf, rs):
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return rs * v_in / (v_emf - v_in)
+
+
+def s11(v_in, v_emf):
+    """Reflection at a port driven with EMF v_emf through its reference resistance."""
+    return 2 * v_in / nonzero(v_emf, "source EMF") - 1
+
+
+def nonzero(values, what):
+    values = np.asarray(values)
+    if np.any(values == 0):
+        raise MeasureError(f"{what} is zero")
+    return values
+
+
+def noise_figure_db(onoise, h, rs, temperature=T0):
+    """NF from the circuit's own output noise density and h = v_out / v_emf.
+
+    The source resistor must be noiseless in the run that gives onoise.
+    """
+    source = 4 * BOLTZMANN * temperature * rs * np.abs(nonzero(h, "transfer v_out/v_emf")) ** 2
+    return 10 * np.log10(1 + np.abs(onoise) ** 2 / source)
+
+
+# Picking from a sweep
+
+def covers(scale, low, high):
+    slack = EDGE_TOLERANCE * max(abs(low), abs(high))
+    return scale[0] <= low + slack and scale[-1] >= high - slack
+
+
+def value_at(scale, values, at):
+    """Linear interpolation of values at one point inside the sweep."""
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values)
+    if not covers(scale, at, at):
+        raise MeasureError(f"{at:g} lies outside the sweep {scale[0]:g} to {scale[-1]:g}")
+    if len(scale) == 1:
+        return values[0]
+    if np.iscomplexobj(values):
+        return np.interp(at, scale, values.real) + 1j * np.interp(at, scale, values.imag)
+    return float(np.interp(at, scale, values))
+
+
+def band_points(scale, low, high):
+    if not low < high:
+        raise MeasureError(f"band {low:g} to {high:g} is empty")
+    if not covers(scale, low, high):
+        raise MeasureError(f"band {low:g} to {high:g} is not covered by the sweep "
+                           f"{scale[0]:g} to {scale[-1]:g}")
+    slack = EDGE_TOLERANCE * max(abs(low), abs(high))
+    inside = (scale >= low - slack) & (scale <= high + slack)
+    if not np.any(inside):
+        raise MeasureError(f"no point of the sweep lies in {low:g} to {high:g}")
+    return np.flatnonzero(inside)
+
+
+def band_max(scale, values, low, high):
+    """Largest value in [low, high] and where it occurs."""
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values, dtype=float)
+    points = band_points(scale, low, high)
+    if np.any(np.isnan(values[points])):
+        raise MeasureError(f"the figure is undefined at {scale[points][np.isnan(values[points])][0]:g}")
+    best = points[np.argmax(values[points])]
+    return float(values[best]), float(scale[best])
+
+
+def band_min(scale, values, low, high):
+    """Smallest value in [low, high] and where it occurs."""
+    value, at = band_max(scale, -np.asarray(values, dtype=float), low, high)
+    return -value, at
+
+
+# S-parameters
+
+def two_port(freq, first, second, z0):
+    """Network from two runs, each (emf, v1, v2) with the other port in z0.
+
+    first drives port 1 and second drives port 2, each through z0.
+    """
+    emf1, v1_first, v2_first = first
+    emf2, v1_second, v2_second = second
+    emf1 = nonzero(emf1, "port 1 EMF")
+    emf2 = nonzero(emf2, "port 2 EMF")
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    s[:, 0, 0] = 2 * v1_first / emf1 - 1
+    s[:, 1, 0] = 2 * v2_first / emf1
+    s[:, 0, 1] = 2 * v1_second / emf2
+    s[:, 1, 1] = 2 * v2_second / emf2 - 1
+    frequency = skrf.Frequency.from_f(np.asarray(freq, dtype=float), unit="hz")
+    return skrf.Network(frequency=frequency, s=s, z0=z0)
+
+
+def rollett_k(network):
+    return network.stability
+
+
+def delta_magnitude(network):
+    return np.abs(np.linalg.det(network.s))
+
+
+# Envelope settling
+
+def rising_edge(time, values, threshold):
+    """Time of the first rising crossing of threshold, or None."""
+    values = np.asarray(values, dtype=float)
+    crossings = np.flatnonzero((values[:-1] < threshold) & (values[1:] >= threshold))
+    if len(crossings) == 0:
+        return None
+    i = crossings[0]
+    fraction = (threshold - values[i]) / (values[i + 1] - values[i])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
+def envelope(time, values, tone):
+    """Tone amplitude in consecutive RF periods that end at the last time point.
+
+    Returns the end time of each period and the amplitude in it.
+    """
+    time = np.asarray(time, dtype=float)
+    period = 1 / tone
+    count = int(math.floor((time[-1] - time[0]) / period * (1 + 1e-12)))
+    if count < 1:
+        raise MeasureError("the record is shorter than one RF period")
+    starts = time[-1] - period * np.arange(count, 0, -1)
+    phase = np.arange(ENVELOPE_SAMPLES) / ENVELOPE_SAMPLES
+    grid = starts[:, None] + period * phase[None, :]
+    samples = np.interp(grid, time, values)
+    samples -= samples.mean(axis=1, keepdims=True)
+    rotation = np.exp(-2j * np.pi * phase)
+    amplitude = 2 / ENVELOPE_SAMPLES * np.abs(samples @ rotation)
+    return starts + period, amplitude
+
+
+def settling(time, wake, enable, out, *, tone, available, threshold, floor_db, window=100e-9):
+    """Wake-up time from the wake edge until the output stays within 1 dB of final.
+
+    Returns a dict with wake_us, gain_db and en_delay_us.
+    """
+    time = np.asarray(time, dtype=float)
+    if len(time) < 2:
+        raise MeasureError("the transient has fewer than two points")
+
+    wake_edge = rising_edge(time, wake, threshold)
+    if wake_edge is None:
+        raise MeasureError(f"no rising edge of wake through {threshold:g} V")
+    enable_edge = rising_edge(time, enable, threshold)
+    if enable_edge is None:
+        raise MeasureError(f"no rising edge of en through {threshold:g} V")
+
+    ends, amplitude = envelope(time, out, tone)
+    periods = int(round(window * tone))
+    if periods < 1 or periods > len(amplitude):
+        raise MeasureError(f"the final window of {window:g} s needs {periods} RF periods, "
+                           f"the record holds {len(amplitude)}")
+    last = amplitude[-periods:]
+    if np.min(last) <= 0:
+        raise MeasureError("no tone at the output in the final window")
+    spread = 20 * np.log10(np.max(last) / np.min(last))
+    if spread > FLAT_DB:
+        raise MeasureError(f"the final window is not flat: {spread:.3g} dB peak to peak, "
+                           f"{FLAT_DB} dB allowed; run the transient longer")
+    final = float(np.mean(last))
+    gain = 20 * math.log10(final / available)
+    if gain < floor_db:
+        raise MeasureError(f"final gain {gain:.2f} dB is below the floor of {floor_db:g} dB")
+
+    with np.errstate(divide="ignore"):
+        error = np.abs(20 * np.log10(amplitude / final))
+    outside = np.flatnonzero(error > SETTLED_DB)
+    if len(outside) == 0:
+        raise MeasureError("the output is within 1 dB of final in every period; "
+                           "no wake-up was seen")
+    settled = ends[outside[-1]]
+    if settled < wake_edge:
+        raise MeasureError("the output settled before the wake edge")
+    return {
+        "wake_us": float(settled - wake_edge) * 1e6,
+        "gain_db": gain,
+        "en_delay_us": (enable_edge - wake_edge) * 1e6,
+    }
+
+
+# Figures of each bench
+
+def ac_figures(path, rs, freq, band, rin_band):
+    data = read_wrdata(path)
+    scale = scale_of(data, path, "frequency")
+    emf = vector(data, path, "v(emf)", complex_values=True)
+    rfin = vector(data, path, "v(rfin)", complex_values=True)
+    out = vector(data, path, "v(out)", complex_values=True)
+    s11_db = db20(s11(rfin, emf))
+    resistance = input_impedance(rfin, emf, rs).real
+    return {
+        "gain_db": value_at(scale, gain_db(out, emf), freq),
+        "s11_db": band_max(scale, s11_db, *band)[0],
+        "rin_min_ohm": band_min(scale, resistance, *rin_band)[0],
+    }
+
+
+def noise_figures(ac_path, noise_path, rs, freq):
+    ac = read_wrdata(ac_path)
+    scale = scale_of(ac, ac_path, "frequency")
+    emf = vector(ac, ac_path, "v(emf)", complex_values=True)
+    out = vector(ac, ac_path, "v(out)", complex_values=True)
+    h = value_at(scale, out / nonzero(emf, "source EMF"), freq)
+
+    noise = read_wrdata(noise_path)
+    noise_scale = scale_of(noise, noise_path, "frequency")
+    onoise = value_at(noise_scale, vector(noise, noise_path, "onoise_spectrum",
+                                          complex_values=False), freq)
+    return {"nf_db": float(noise_figure_db(onoise, h, rs))}
+
+
+def stability_figures(port1_path, port2_path, z0, band):
+    runs = []
+    for path in (port1_path, port2_path):
+        data = read_wrdata(path)
+        scale = scale_of(data, path, "frequency")
+        runs.append((scale, tuple(vector(data, path, name, complex_values=True)
+                                  for name in ("v(emf)", "v(p1)", "v(p2)"))))
+    (freq, first), (freq_second, second) = runs
+    if len(freq) != len(freq_second) or not np.allclose(freq, freq_second, rtol=1e-9, atol=0):
+        raise MeasureError(f"{port1_path} and {port2_path} hold different frequencies")
+
+    network = two_port(freq, first, second, z0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = rollett_k(network)
+    k_min, k_at = band_min(freq, k, *band)
+    if not math.isfinite(k_min):
+        raise MeasureError("Rollett K is undefined in the band (S12*S21 is zero)")
+    delta_max, delta_at = band_max(freq, delta_magnitude(network), *band)
+    return {
+        "k_min": k_min,
+        "k_min_ghz": k_at / 1e9,
+        "delta_max": delta_max,
+        "delta_max_ghz": delta_at / 1e9,
+    }
+
+
+def wake_figures(path, tone, available, threshold, floor_db, window):
+    data = read_wrdata(path)
+    time = scale_of(data, path, "time")
+    wake, enable, out = (vector(data, path, name, complex_values=False)
+                         for name in ("v(wake)", "v(en)", "v(out)"))
+    return settling(time, wake, enable, out, tone=tone, available=available,
+                    threshold=threshold, floor_db=floor_db, window=window)
+
+
+# Command line
+
+def positive(text):
+    value = argument_value(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"must be positive: {text!r}")
+    return value
+
+
+def parser():
+    result = Parser(prog="veetra.measure", description="Print bench figures as name = number.")
+    benches = result.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    ac = benches.add_parser("ac", help="gain, worst S11 and least Re Zin")
+    ac.add_argument("file", metavar="FILE", help="v(emf) v(rfin) v(out)")
+    ac.add_argument("--rs", type=positive, required=True, metavar="OHM")
+    ac.add_argument("--freq", type=positive, default=2.44e9, metavar="HZ")
+    ac.add_argument("--band", type=positive, nargs=2, default=(2.40e9, 2.48e9),
+                    metavar=("LO", "HI"), help="S11 band")
+    ac.add_argument("--rin-band", type=positive, nargs=2, default=(0.5e9, 6e9),
+                    metavar=("LO", "HI"), help="band for the least Re Zin")
+
+    noise = benches.add_parser("noise", help="noise figure from .noise")
+    noise.add_argument("--ac", required=True, metavar="FILE", help="v(emf) v(out)")
+    noise.add_argument("--noise", required=True, metavar="FILE", help="onoise_spectrum")
+    noise.add_argument("--rs", type=positive, required=True, metavar="OHM")
+    noise.add_argument("--freq", type=positive, default=2.44e9, metavar="HZ")
+
+    stability = benches.add_parser("stability", help="Rollett K and |delta| from two AC runs")
+    stability.add_argument("--port1", required=True, metavar="FILE",
+                           help="port 1 driven: v(emf) v(p1) v(p2)")
+    stability.add_argument("--port2", required=True, metavar="FILE",
+                           help="port 2 driven: v(emf) v(p1) v(p2)")
+    stability.add_argument("--z0", type=positive, required=True, metavar="OHM")
+    stability.add_argument("--band", type=positive, nargs=2, default=(0.1e9, 10e9),
+                           metavar=("LO", "HI"))
+
+    wake = benches.add_parser("wake", help="wake-up time and gain from a transient")
+    wake.add_argument("file", metavar="FILE", help="v(wake) v(en) v(out)")
+    wake.add_argument("--tone", type=positive, required=True, metavar="HZ")
+    wake.add_argument("--available", type=positive, required=True, metavar="VOLTS",
+                      help="available amplitude of the source, half its EMF")
+    wake.add_argument("--threshold", type=argument_value, required=True, metavar="VOLTS",
+                      help="level at which wake and en are taken as risen")
+    wake.add_argument("--floor-db", type=argument_value, required=True, metavar="DB",
+                      help="least final gain")
+    wake.add_argument("--window", type=positive, default=100e-9, metavar="S",
+                      help="final window (default 100 ns)")
+    return result
+
+
+def figures(args):
+    if args.bench == "ac":
+        return ac_figures(args.file, args.rs, args.freq, args.band, args.rin_band)
+    if args.bench == "noise":
+        return noise_figures(args.ac, args.noise, args.rs, args.freq)
+    if args.bench == "stability":
+        return stability_figures(args.port1, args.port2, args.z0, args.band)
+    return wake_figures(args.file, args.tone, args.available, args.threshold,
+                        args.floor_db, args.window)
+
+
+def main(argv=None):
+    command_line = parser()
+    args = command_line.parse_args(argv)
+    try:
+        result = figures(args)
+        for name, number in result.items():
+            if not math.isfinite(number):
+                raise MeasureError(f"{name} is {number}")
+    except MeasureError as error:
+        command_line.exit(1, f"{command_line.prog}: error: {error}\n")
+    for name, number in result.items():
+        sys.stdout.write(f"{name} = {number:.6g}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

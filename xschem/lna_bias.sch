@@ -1,0 +1,419 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Veetra LNA bias} -480 -420 0 0 0.5 0.5 {}
+T {en receiver on vdda} -140 340 0 0 0.25 0.25 {}
+T {iref switch. It opens in power-down,
+so the reference source draws nothing.} 200 -180 0 0 0.25 0.25 {}
+T {Replica stack. M2r is one M2 finger
+at 2.5 um, M1r one M1 finger
+(ratio 120).} 200 280 0 0 0.25 0.25 {}
+T {Follower closing the diode loop. LVT
+and wide for iref headroom at ss_cold.} 560 -20 0 0 0.25 0.25 {}
+T {Follower load, a few uA. Its current
+need not match anything.} 560 280 0 0 0.25 0.25 {}
+T {Gate line filter, about 40 kohm.
+200 ns with the 5 pF gate node.} 900 -20 0 0 0.25 0.25 {}
+T {wire load} 490 -240 0 0 0.25 0.25 {layer=8}
+T {wire load} 1010 200 0 0 0.25 0.25 {layer=8}
+T {Buffer bias. M9 copies M1r (same
+finger) into the 2:1 pfet mirror,
+then the long diode M4r.} 1260 100 0 0 0.25 0.25 {}
+T {One M4 finger (0.86 um, L 0.5).
+M4 has 108, about 1.1 mA.} 1560 100 0 0 0.25 0.25 {}
+T {vbs filter, about 20 kohm and 1.8 pF.
+Keeps the mirror noise off M4.} 1860 120 0 0 0.25 0.25 {}
+T {Power-down. Every gate line and the follower gate go to ground,
+and the pfet mirror turns off.} 260 620 0 0 0.25 0.25 {}
+N -80 110 -80 130 {lab=enb}
+N -140 80 -120 80 {lab=en}
+N -80 30 -80 50 {lab=vdda}
+N -80 80 -50 80 {lab=vdda}
+N -80 210 -80 230 {lab=enb}
+N -140 260 -120 260 {lab=en}
+N -80 290 -80 310 {lab=vssa}
+N -80 260 -50 260 {lab=vssa}
+N 270 -230 270 -210 {lab=x}
+N 210 -260 230 -260 {lab=enb}
+N 270 -310 270 -290 {lab=iref}
+N 270 -260 300 -260 {lab=vdda}
+N 270 -30 270 -10 {lab=x}
+N 210 20 230 20 {lab=vcas}
+N 270 50 270 70 {lab=d1r}
+N 270 20 300 20 {lab=vssa}
+N 270 150 270 170 {lab=d1r}
+N 210 200 230 200 {lab=vb}
+N 270 230 270 250 {lab=vssa}
+N 270 200 300 200 {lab=vssa}
+N 620 -150 620 -130 {lab=vdda}
+N 560 -100 580 -100 {lab=x}
+N 620 -70 620 -50 {lab=vb}
+N 620 -100 650 -100 {lab=vssa}
+N 620 150 620 170 {lab=vb}
+N 560 200 580 200 {lab=vb}
+N 620 230 620 250 {lab=vssa}
+N 620 200 650 200 {lab=vssa}
+N 960 -70 960 -50 {lab=vb}
+N 960 -150 960 -130 {lab=vg}
+N 920 -100 940 -100 {lab=vssa}
+N 440 -310 440 -290 {lab=x}
+N 440 -230 440 -210 {lab=vssa}
+N 960 130 960 150 {lab=vb}
+N 960 210 960 230 {lab=vssa}
+N 1320 -230 1320 -210 {lab=p}
+N 1260 -260 1280 -260 {lab=p}
+N 1320 -310 1320 -290 {lab=vdda}
+N 1320 -260 1350 -260 {lab=vdda}
+N 1620 -230 1620 -210 {lab=bsd}
+N 1560 -260 1580 -260 {lab=p}
+N 1620 -310 1620 -290 {lab=vdda}
+N 1620 -260 1650 -260 {lab=vdda}
+N 1320 -30 1320 -10 {lab=p}
+N 1260 20 1280 20 {lab=vb}
+N 1320 50 1320 70 {lab=vssa}
+N 1320 20 1350 20 {lab=vssa}
+N 1620 -30 1620 -10 {lab=bsd}
+N 1560 20 1580 20 {lab=bsd}
+N 1620 50 1620 70 {lab=vssa}
+N 1620 20 1650 20 {lab=vssa}
+N 1900 -70 1900 -50 {lab=bsd}
+N 1900 -150 1900 -130 {lab=vbs}
+N 1860 -100 1880 -100 {lab=vssa}
+N 2080 -10 2080 10 {lab=vbs}
+N 2080 70 2080 90 {lab=vssa}
+N 1320 550 1320 570 {lab=p}
+N 1260 520 1280 520 {lab=en}
+N 1320 470 1320 490 {lab=vdda}
+N 1320 520 1350 520 {lab=vdda}
+N 320 470 320 490 {lab=x}
+N 260 520 280 520 {lab=enb}
+N 320 550 320 570 {lab=vssa}
+N 320 520 350 520 {lab=vssa}
+N 620 470 620 490 {lab=vb}
+N 560 520 580 520 {lab=enb}
+N 620 550 620 570 {lab=vssa}
+N 620 520 650 520 {lab=vssa}
+N 920 470 920 490 {lab=vg}
+N 860 520 880 520 {lab=enb}
+N 920 550 920 570 {lab=vssa}
+N 920 520 950 520 {lab=vssa}
+N 1620 470 1620 490 {lab=vbs}
+N 1560 520 1580 520 {lab=enb}
+N 1620 550 1620 570 {lab=vssa}
+N 1620 520 1650 520 {lab=vssa}
+C {devices/ipin.sym} -420 -200 0 0 {name=p1 lab=iref sim_pinnumber=1}
+C {devices/opin.sym} -440 -160 0 0 {name=p2 lab=vb sim_pinnumber=2}
+C {devices/opin.sym} -440 -120 0 0 {name=p3 lab=vg sim_pinnumber=3}
+C {devices/opin.sym} -440 -80 0 0 {name=p4 lab=vbs sim_pinnumber=4}
+C {devices/ipin.sym} -420 -40 0 0 {name=p5 lab=vcas sim_pinnumber=5}
+C {devices/ipin.sym} -420 0 0 0 {name=p6 lab=en sim_pinnumber=6}
+C {devices/iopin.sym} -440 40 0 0 {name=p7 lab=vdda sim_pinnumber=7}
+C {devices/iopin.sym} -440 80 0 0 {name=p8 lab=vssa sim_pinnumber=8}
+C {sky130_fd_pr/pfet_01v8.sym} -100 80 0 0 {name=Mi1p
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -80 130 0 1 {name=l1 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} -140 80 0 0 {name=l2 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -80 30 0 1 {name=l3 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -50 80 0 1 {name=l4 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} -100 260 0 0 {name=Mi1n
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -80 210 0 1 {name=l5 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} -140 260 0 0 {name=l6 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -80 310 0 1 {name=l7 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -50 260 0 1 {name=l8 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -260 0 0 {name=Msw
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 270 -210 0 1 {name=l9 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 210 -260 0 0 {name=l10 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 270 -310 0 1 {name=l11 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 300 -260 0 1 {name=l12 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 250 20 0 0 {name=M2r
+W=2.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 270 -30 0 1 {name=l13 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 210 20 0 0 {name=l14 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 270 70 0 1 {name=l15 sig_type=std_logic lab=d1r}
+C {devices/lab_pin.sym} 300 20 0 1 {name=l16 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=M1r
+W=5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 270 150 0 1 {name=l17 sig_type=std_logic lab=d1r}
+C {devices/lab_pin.sym} 210 200 0 0 {name=l18 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 270 250 0 1 {name=l19 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 300 200 0 1 {name=l20 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=Mf
+W=40
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 -150 0 1 {name=l21 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 560 -100 0 0 {name=l22 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 620 -50 0 1 {name=l23 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 650 -100 0 1 {name=l24 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=Mfl
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 150 0 1 {name=l25 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 560 200 0 0 {name=l26 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 620 250 0 1 {name=l27 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 650 200 0 1 {name=l28 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 -100 0 0 {name=Rf
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 960 -50 0 1 {name=l29 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 960 -150 0 1 {name=l30 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 920 -100 0 0 {name=l31 sig_type=std_logic lab=vssa}
+C {devices/capa.sym} 440 -260 0 0 {name=Cw_x
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 440 -310 0 1 {name=l32 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 440 -210 0 1 {name=l33 sig_type=std_logic lab=vssa}
+C {devices/capa.sym} 960 180 0 0 {name=Cw_vb
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 960 130 0 1 {name=l34 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 960 230 0 1 {name=l35 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -260 0 0 {name=M7
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -210 0 1 {name=l36 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 1260 -260 0 0 {name=l37 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 1320 -310 0 1 {name=l38 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1350 -260 0 1 {name=l39 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -260 0 0 {name=M8
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -210 0 1 {name=l40 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 1560 -260 0 0 {name=l41 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 1620 -310 0 1 {name=l42 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1650 -260 0 1 {name=l43 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 20 0 0 {name=M9
+W=5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l44 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 1260 20 0 0 {name=l45 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1320 70 0 1 {name=l46 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1350 20 0 1 {name=l47 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 20 0 0 {name=M4r
+W=0.86
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l48 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 1560 20 0 0 {name=l49 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 1620 70 0 1 {name=l50 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1650 20 0 1 {name=l51 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -100 0 0 {name=Rbs
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1900 -50 0 1 {name=l52 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 1900 -150 0 1 {name=l53 sig_type=std_logic lab=vbs}
+C {devices/lab_pin.sym} 1860 -100 0 0 {name=l54 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 40 0 0 {name=Cbs model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -10 0 1 {name=l55 sig_type=std_logic lab=vbs}
+C {devices/lab_pin.sym} 2080 90 0 1 {name=l56 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 520 0 0 {name=Mpp
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 570 0 1 {name=l57 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 1260 520 0 0 {name=l58 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1320 470 0 1 {name=l59 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1350 520 0 1 {name=l60 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=Mpx
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 470 0 1 {name=l61 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 260 520 0 0 {name=l62 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l63 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 350 520 0 1 {name=l64 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=Mpb
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 470 0 1 {name=l65 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 560 520 0 0 {name=l66 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l67 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 650 520 0 1 {name=l68 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=Mpg
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 470 0 1 {name=l69 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 860 520 0 0 {name=l70 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 920 570 0 1 {name=l71 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 950 520 0 1 {name=l72 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=Mps
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 470 0 1 {name=l73 sig_type=std_logic lab=vbs}
+C {devices/lab_pin.sym} 1560 520 0 0 {name=l74 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l75 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1650 520 0 1 {name=l76 sig_type=std_logic lab=vssa}

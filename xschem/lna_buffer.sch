@@ -1,0 +1,70 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Veetra LNA output buffer} -480 -340 0 0 0.5 0.5 {}
+T {Follower into the 200 fF mixer input.
+gm about 15 mS at 1.1 mA puts the
+output pole near 12 GHz.} 160 -120 0 0 0.25 0.25 {}
+T {Current sink, 108 fingers of 0.86 um
+like M4r. Long and at low gm/Id, so
+its noise stays small.} 160 140 0 0 0.25 0.25 {}
+T {wire load} 210 50 0 0 0.25 0.25 {layer=8}
+N 20 -150 20 -130 {lab=vdda}
+N -40 -100 -20 -100 {lab=tank}
+N 20 -70 20 -50 {lab=out}
+N 20 -100 50 -100 {lab=vssa}
+N 20 110 20 130 {lab=out}
+N -40 160 -20 160 {lab=vbs}
+N 20 190 20 210 {lab=vssa}
+N 20 160 50 160 {lab=vssa}
+N 160 -20 160 0 {lab=out}
+N 160 60 160 80 {lab=vssa}
+C {devices/ipin.sym} -420 -120 0 0 {name=p1 lab=tank sim_pinnumber=1}
+C {devices/opin.sym} -440 -80 0 0 {name=p2 lab=out sim_pinnumber=2}
+C {devices/ipin.sym} -420 -40 0 0 {name=p3 lab=vbs sim_pinnumber=3}
+C {devices/iopin.sym} -440 0 0 0 {name=p4 lab=vdda sim_pinnumber=4}
+C {devices/iopin.sym} -440 40 0 0 {name=p5 lab=vssa sim_pinnumber=5}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M3
+W=160
+L=0.15
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l1 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -40 -100 0 0 {name=l2 sig_type=std_logic lab=tank}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 50 -100 0 1 {name=l4 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M4
+W=92.88
+L=0.5
+nf=108
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 110 0 1 {name=l5 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} -40 160 0 0 {name=l6 sig_type=std_logic lab=vbs}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l7 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 50 160 0 1 {name=l8 sig_type=std_logic lab=vssa}
+C {devices/capa.sym} 160 30 0 0 {name=Cw_out
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 160 -20 0 1 {name=l9 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 160 80 0 1 {name=l10 sig_type=std_logic lab=vssa}

@@ -1,0 +1,222 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Veetra LNA input stage} -480 -420 0 0 0.5 0.5 {}
+T {DC block, 6 pF. Its reactance adds
+to the input loop, so we keep it large
+(0.2 dB of noise at ss_hot against 4 pF).} -200 180 0 0 0.25 0.25 {}
+T {wire load} 110 120 0 0 0.25 0.25 {layer=8}
+T {Gate-source MIM, 0.17 pF. Kept small:
+C_in of about 0.9 pF with Cgs leaves more
+of the source voltage across the gate.} 170 380 0 0 0.25 0.25 {}
+T {Input device, 120 fingers of 5 um.
+gm about 45 mS at 2.8 mA. The
+replica M1r in lna_bias is one finger.} 380 180 0 0 0.25 0.25 {}
+T {wire load} 610 320 0 0 0.25 0.25 {layer=8}
+T {Cascode, 60 fingers of 5 um at the
+density of M2r. Isolates the tank.} 500 -120 0 0 0.25 0.25 {}
+T {Tank trim. The transformer, M2 drain
+and buffer gate make up the rest.} 680 -240 0 0 0.25 0.25 {}
+T {De-Q resistor across the tank.
+Holds k*QL at 0.65 (QL about 2.6).} 1000 -240 0 0 0.25 0.25 {}
+T {wire load} 1370 -300 0 0 0.25 0.25 {layer=8}
+T {en receiver on vdda} -140 880 0 0 0.25 0.25 {}
+T {Cascode gate driver. vcas is at vdda
+when on, at ground in power-down.} 210 880 0 0 0.25 0.25 {}
+T {vcas decoupling, 4 pF} 520 780 0 0 0.25 0.25 {}
+N -150 50 -150 70 {lab=rfin}
+N -150 130 -150 150 {lab=vg}
+N 60 50 60 70 {lab=vg}
+N 60 130 60 150 {lab=vssa}
+N 250 250 250 270 {lab=vg}
+N 250 330 250 350 {lab=src}
+N 420 50 420 70 {lab=d1}
+N 360 100 380 100 {lab=vg}
+N 420 130 420 150 {lab=src}
+N 420 100 450 100 {lab=vssa}
+N 560 250 560 270 {lab=src}
+N 560 330 560 350 {lab=vssa}
+N 420 -190 420 -170 {lab=tank}
+N 360 -140 380 -140 {lab=vcas}
+N 420 -110 420 -90 {lab=d1}
+N 420 -140 450 -140 {lab=vssa}
+N 720 -290 720 -270 {lab=tank}
+N 720 -370 720 -350 {lab=vdda}
+N 1060 -290 1060 -270 {lab=tank}
+N 1060 -370 1060 -350 {lab=vdda}
+N 1020 -320 1040 -320 {lab=vssa}
+N 1320 -370 1320 -350 {lab=tank}
+N 1320 -290 1320 -270 {lab=vssa}
+N -80 650 -80 670 {lab=enb}
+N -140 620 -120 620 {lab=en}
+N -80 570 -80 590 {lab=vdda}
+N -80 620 -50 620 {lab=vdda}
+N -80 750 -80 770 {lab=enb}
+N -140 800 -120 800 {lab=en}
+N -80 830 -80 850 {lab=vssa}
+N -80 800 -50 800 {lab=vssa}
+N 270 650 270 670 {lab=vcas}
+N 210 620 230 620 {lab=enb}
+N 270 570 270 590 {lab=vdda}
+N 270 620 300 620 {lab=vdda}
+N 270 750 270 770 {lab=vcas}
+N 210 800 230 800 {lab=enb}
+N 270 830 270 850 {lab=vssa}
+N 270 800 300 800 {lab=vssa}
+N 560 660 560 680 {lab=vcas}
+N 560 740 560 760 {lab=vssa}
+C {devices/ipin.sym} -420 -200 0 0 {name=p1 lab=rfin sim_pinnumber=1}
+C {devices/iopin.sym} -440 -160 0 0 {name=p2 lab=vg sim_pinnumber=2}
+C {devices/opin.sym} -440 -120 0 0 {name=p3 lab=vcas sim_pinnumber=3}
+C {devices/iopin.sym} -440 -80 0 0 {name=p4 lab=tank sim_pinnumber=4}
+C {devices/iopin.sym} -440 -40 0 0 {name=p5 lab=src sim_pinnumber=5}
+C {devices/ipin.sym} -420 0 0 0 {name=p6 lab=en sim_pinnumber=6}
+C {devices/iopin.sym} -440 40 0 0 {name=p7 lab=vdda sim_pinnumber=7}
+C {devices/iopin.sym} -440 80 0 0 {name=p8 lab=vssa sim_pinnumber=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -150 100 0 0 {name=Cc model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -150 50 0 1 {name=l1 sig_type=std_logic lab=rfin}
+C {devices/lab_pin.sym} -150 150 0 1 {name=l2 sig_type=std_logic lab=vg}
+C {devices/capa.sym} 60 100 0 0 {name=Cw_vg
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 60 50 0 1 {name=l3 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 60 150 0 1 {name=l4 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=Cex model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 250 250 0 1 {name=l5 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 250 350 0 1 {name=l6 sig_type=std_logic lab=src}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M1
+W=600
+L=0.15
+nf=120
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 50 0 1 {name=l7 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 360 100 0 0 {name=l8 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 420 150 0 1 {name=l9 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 450 100 0 1 {name=l10 sig_type=std_logic lab=vssa}
+C {devices/capa.sym} 560 300 0 0 {name=Cw_src
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 560 250 0 1 {name=l11 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 560 350 0 1 {name=l12 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=M2
+W=300
+L=0.15
+nf=60
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 -190 0 1 {name=l13 sig_type=std_logic lab=tank}
+C {devices/lab_pin.sym} 360 -140 0 0 {name=l14 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 420 -90 0 1 {name=l15 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 450 -140 0 1 {name=l16 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -320 2 0 {name=Ct model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -270 0 1 {name=l17 sig_type=std_logic lab=tank}
+C {devices/lab_pin.sym} 720 -370 0 1 {name=l18 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/res_high_po.sym} 1060 -320 0 0 {name=Rq
+W=5.73
+L=4.43
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1060 -270 0 1 {name=l19 sig_type=std_logic lab=tank}
+C {devices/lab_pin.sym} 1060 -370 0 1 {name=l20 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1020 -320 0 0 {name=l21 sig_type=std_logic lab=vssa}
+C {devices/capa.sym} 1320 -320 0 0 {name=Cw_tank
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1320 -370 0 1 {name=l22 sig_type=std_logic lab=tank}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l23 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} -100 620 0 0 {name=Mi1p
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -80 670 0 1 {name=l24 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} -140 620 0 0 {name=l25 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -80 570 0 1 {name=l26 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -50 620 0 1 {name=l27 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} -100 800 0 0 {name=Mi1n
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -80 750 0 1 {name=l28 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} -140 800 0 0 {name=l29 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -80 850 0 1 {name=l30 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -50 800 0 1 {name=l31 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 250 620 0 0 {name=Mcp
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 270 670 0 1 {name=l32 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 210 620 0 0 {name=l33 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 270 570 0 1 {name=l34 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 300 620 0 1 {name=l35 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 250 800 0 0 {name=Mcn
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 270 750 0 1 {name=l36 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 210 800 0 0 {name=l37 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 270 850 0 1 {name=l38 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 300 800 0 1 {name=l39 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 710 0 0 {name=Ccas model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 660 0 1 {name=l40 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 560 760 0 1 {name=l41 sig_type=std_logic lab=vssa}
