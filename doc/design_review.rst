@@ -111,7 +111,9 @@ Second round
        while fc shorts R_f and the follower drives the 5 pF gate node, and no
        bench looked at it.
      - medium
-     - No extra compensation was needed: the follower load and the fast-charge
-       switch's resistance keep the second pole away. The loop bench breaks the
-       loop at the follower's gate and measures it with fc low and high.
-     - loop bench at every corner (row bias_loop_phase_margin, at least 45 deg).
+     - The loop bench breaks the loop at the follower's gate and measures it
+       with fc low and high. It found 41 deg at ff_cold once the switch was
+       widened for ss_cold. About 2.8 kohm of poly in series with the switch adds
+       a zero near 8 MHz and restores the margin.
+     - loop bench at every corner (row bias_loop_phase_margin, at least 45 deg):
+       88 deg or more.

@@ -79,6 +79,6 @@ The wider switch then cost the replica loop its margin: with fc high the loop
 bench read 41 deg at ff_cold, against the 45 deg we hold it to, because the
 follower now drove the 7 pF gate node with no resistance in between. The
 narrow switch's on-resistance had been doing the compensation. We put about
-2 kohm of res_high_po in series with the switch, which puts a zero near 11 MHz
+2.8 kohm of res_high_po in series with the switch, which puts a zero near 8 MHz
 and brings the worst case to 88 deg (tt, fc low), while ss_cold still wakes in
 0.37 us.

@@ -16,7 +16,7 @@ and wide for iref headroom at ss_cold.} 560 -20 0 0 0.25 0.25 {}
 T {Follower load, a few uA. Its current
 need not match anything.} 560 280 0 0 0.25 0.25 {}
 T {Gate line filter, about 40 kohm.
-200 ns with the 5 pF gate node.} 900 -20 0 0 0.25 0.25 {}
+About 280 ns with the 7 pF gate node.} 900 -20 0 0 0.25 0.25 {}
 T {wire load} 490 -240 0 0 0.25 0.25 {layer=8}
 T {wire load} 1010 200 0 0 0.25 0.25 {layer=8}
 T {Buffer bias. M9 copies M1r (same

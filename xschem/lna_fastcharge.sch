@@ -12,10 +12,10 @@ T {Transmission gate across Rf. vb sits mid-rail,
 so at ss_cold both halves are weak: 4 and 8 um
 keep the fast charge working there, and the
 charge they inject into the 7 pF gate node
-stays near 0.3 mV.}
-T {About 2 kohm in series. With the gate node it
-puts a zero near 11 MHz in the replica loop, which
-a wide switch alone would lose (41 deg at ff_cold).} 1200 -60 0 0 0.25 0.25 {} 860 140 0 0 0.25 0.25 {}
+stays near 0.3 mV.} 860 140 0 0 0.25 0.25 {}
+T {About 2.8 kohm in series. With the gate node it
+puts a zero near 8 MHz in the replica loop, which
+a wide switch alone would lose (41 deg at ff_cold).} 1320 -60 0 0 0.25 0.25 {}
 N -60 -130 -60 -110 {lab=fcb}
 N -120 -160 -100 -160 {lab=fc}
 N -60 -210 -60 -190 {lab=vdda}
