@@ -273,7 +273,7 @@ def fake_root(tmp_path, iref_ports):
     return tmp_path
 
 
-def test_deck_feeds_reference_by_port_name(tmp_path):
+def test_deck_feeds_the_reference_source(tmp_path):
     root = fake_root(tmp_path, "iref vdda vref")
     deck = loopgain.bench_deck(Path("/h.spice"), Path("/n.spice"), root, 1.62, "ss_cold")
     lines = deck.splitlines()
@@ -282,17 +282,6 @@ def test_deck_feeds_reference_by_port_name(tmp_path):
     assert "Vref vref 0 {vdd}" in lines
     assert "alter @vfc[dc] = 1.62" in lines and "alter @vfc[dc] = 0" in lines
     assert lines.count("set num_threads=1") == 1
-
-    two_pin = loopgain.bench_deck(Path("/h.spice"), Path("/n.spice"),
-                                  fake_root(tmp_path / "two", "iref vdda"), 1.8, "tt")
-    assert "xiref iref vdda iref_source" in two_pin.splitlines()
-    assert "Vref" not in two_pin
-
-
-def test_deck_refuses_unknown_reference_port(tmp_path):
-    root = fake_root(tmp_path, "iref vdda vbias")
-    with pytest.raises(LoopGainError, match="port vbias"):
-        loopgain.bench_deck(Path("/h.spice"), Path("/n.spice"), root, 1.8, "tt")
 
 
 def run_bench(tmp_path, netlist_text, **overrides):

@@ -22,10 +22,6 @@ NGSPICE_MINUTES = 10
 
 LOG_ERRORS = ("Error", "error:", "Timestep too small")
 
-# Nets of the bench that the reference source's ports may name
-IREF_PORTS = ("iref", "vdda", "vref")
-
-
 class LoopGainError(Exception):
     pass
 
@@ -211,15 +207,6 @@ def insert_break(text):
     return "\n".join(lines) + "\n"
 
 
-def subckt_ports(path, name):
-    text = Path(path).read_text(encoding="ascii")
-    for line in logical_lines(text):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
-            return [field for field in fields[2:] if "=" not in field and field.lower() != "params:"]
-    raise LoopGainError(f"{path}: no .subckt {name}")
-
-
 # Bench
 
 RUNS = [("fc_low", False), ("fc_high", True)]
@@ -231,10 +218,6 @@ def bench_deck(header, netlist, root, vdd, corner):
     for path in (lna, iref_source):
         if not path.is_file():
             raise LoopGainError(f"{path}: no such file")
-    ports = subckt_ports(iref_source, "iref_source")
-    unknown = [port for port in ports if port.lower() not in IREF_PORTS]
-    if unknown:
-        raise LoopGainError(f"{iref_source}: iref_source has a port {unknown[0]} the bench cannot feed")
 
     load = f"{INSTANCE}.{BREAK_NODE}"
     driver = f"{INSTANCE}.{GATE}"
@@ -248,11 +231,8 @@ def bench_deck(header, netlist, root, vdd, corner):
         "Vdda vdda 0 {vdd}",
         "Ven en 0 {vdd}",
         "Vfc fc 0 0",
-    ]
-    if any(port.lower() == "vref" for port in ports):
-        lines.append("Vref vref 0 {vdd}")
-    lines += [
-        f"xiref {' '.join(port.lower() for port in ports)} iref_source",
+        "Vref vref 0 {vdd}",
+        "xiref iref vdda vref iref_source",
         "xdut rfin out en fc iref vdda 0 lna",
         "Rsource rfin 0 50",
         "Cload out 0 200f",

@@ -41,7 +41,7 @@ samples, run in parallel.
 |---|---|---|---|---|---|
 | gain from the available voltage, 2.44 GHz | 21.8 dB | 20.4 dB (ff_hot) | at least 12 dB | ac | 4.2 s |
 | worst S11, 2.40 to 2.48 GHz | -13.6 dB | -9.1 dB (ff_hot) | at most -7 dB | ac | |
-| least Re Z_in, 0.5 to 6 GHz | 13.9 ohm | | printed | ac | |
+| least Re Z_in, 0.5 to 6 GHz | 13.9 ohm | 13.2 ohm (ff_hot) | above 0, printed | ac | |
 | noise figure, 2.44 GHz | 3.34 dB | 4.39 dB (ss_hot) | at most 5 dB, stretch 3.5 dB | noise | 1.9 s |
 | least Rollett K, 0.1 to 10 GHz | 3.24 | 2.62 (ss_cold) | above 1 | stability | 2.0 s |
 | largest abs(delta), 0.1 to 10 GHz | 0.59 | 0.67 (ff_cold) | below 1 | stability | |
@@ -55,7 +55,9 @@ samples, run in parallel.
 | IIP3 from the model | | | at least -15 dBm | model | not built yet |
 
 The mismatch run (20 fixed seeds at tt) reads gain from 21.2 to 22.7 dB and S11
-from -15.3 to -11.5 dB. Nothing here is extracted from a layout yet. The wake
+from -15.3 to -11.5 dB. The least Re Z_in is below the 20 ohm the first plan
+aimed for, because we moved the match towards lower noise (C_in cut to about
+0.9 pF); Rollett K stays at 2.6 or more. Nothing here is extracted from a layout yet. The wake
 bench co-simulates the sequencer in Icarus with count = 8, so the figure
 includes the synchroniser's 81 ns.
 
