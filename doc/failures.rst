@@ -80,5 +80,5 @@ bench read 41 deg at ff_cold, against the 45 deg we hold it to, because the
 follower now drove the 7 pF gate node with no resistance in between. The
 narrow switch's on-resistance had been doing the compensation. We put about
 2.8 kohm of res_high_po in series with the switch, which puts a zero near 8 MHz
-and brings the worst case to 88 deg (tt, fc low), while ss_cold still wakes in
+and brings the worst case to 88 deg (ss_hot, fc low), while ss_cold still wakes in
 0.37 us.

@@ -264,17 +264,17 @@ def test_missing_cell_fails():
 
 # Bench
 
-def fake_root(tmp_path, iref_ports):
+def fake_root(tmp_path):
     (tmp_path / "spice").mkdir(parents=True)
     (tmp_path / "spice" / "lna.spice").write_text("* top\n")
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "iref_source.spice").write_text(
-        f"* reference\n.subckt iref_source {iref_ports}\n.ends iref_source\n")
+        "* reference\n.subckt iref_source iref vdda vref\n.ends iref_source\n")
     return tmp_path
 
 
 def test_deck_feeds_the_reference_source(tmp_path):
-    root = fake_root(tmp_path, "iref vdda vref")
+    root = fake_root(tmp_path)
     deck = loopgain.bench_deck(Path("/h.spice"), Path("/n.spice"), root, 1.62, "ss_cold")
     lines = deck.splitlines()
     assert lines[0].startswith("* ")

@@ -12,7 +12,7 @@ T {Transmission gate across Rf. vb sits mid-rail,
 so at ss_cold both halves are weak: 4 and 8 um
 keep the fast charge working there, and the
 charge they inject into the 7 pF gate node
-stays near 0.3 mV.} 860 140 0 0 0.25 0.25 {}
+is estimated by hand near 0.3 mV.} 860 140 0 0 0.25 0.25 {}
 T {About 2.8 kohm in series. With the gate node it
 puts a zero near 8 MHz in the replica loop, which
 a wide switch alone would lose (41 deg at ff_cold).} 1320 -60 0 0 0.25 0.25 {}

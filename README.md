@@ -57,8 +57,8 @@ samples, run in parallel.
 The mismatch run (20 fixed seeds at tt) reads gain from 21.2 to 22.7 dB and S11
 from -15.3 to -11.5 dB. The least Re Z_in is below the 20 ohm the first plan
 aimed for, because we moved the match towards lower noise (C_in cut to about
-0.9 pF); Rollett K stays at 2.6 or more. Nothing here is extracted from a layout yet. The wake
-bench co-simulates the sequencer in Icarus with count = 8, so the figure
+0.9 pF); Rollett K stays at 2.6 or more. Nothing here is extracted from a
+layout yet. The wake bench co-simulates the sequencer in Icarus with count = 8, so the figure
 includes the synchroniser's 81 ns.
 
 ## Building and testing
