@@ -3,14 +3,17 @@
 CELLS := lna_stage lna_bias lna_fastcharge lna_buffer
 BENCHES := ac noise stability supply wake loop
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON := python3
+PYTHON_EXE ?= python3
 
-# Transformer: 6 nH primary, 1.06 nH secondary, k 0.25, tank QL 2.6
-XFMR_ARGS := --freq 2.44e9 --inductance 6n --ratio 0.42 --k 0.25 --q 10 --tank-q 2.6
+# Transformer: 5 nH primary, 1.68 nH secondary, k 0.30, tank QL 3.1
+XFMR_ARGS := --freq 2.44e9 --inductance 5n --ratio 0.579 --k 0.30 --q 10 --tank-q 3.1
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: all deps netlists xfmr rtl build benches check test signoff clean
+.PHONY: all deps netlists layout pictures xfmr rtl build benches check test signoff clean
 
 all: build benches
 
@@ -20,7 +23,7 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
-build: deps netlists xfmr rtl
+build: deps netlists layout xfmr rtl
 
 netlists: $(NETLISTS)
 
@@ -30,6 +33,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem -N $*.spice $<
 	test -s $@
+
+# Each drawn cell is one Magic script, run in build/layout, where it saves
+# CELL.mag with its kit devices and writes CELL.gds. Magic exits 0 after an
+# error in the script, so a missing output is what fails the build.
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds build/layout/%.mag: layout/%.tcl
+	mkdir -p build/layout
+	rm -f build/layout/$*.gds build/layout/$*.mag
+	cd build/layout && { magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
+	    && test -s $*.gds && test -s $*.mag; } || { tail -20 $*.log; exit 1; }
+
+pictures: layout
+	mkdir -p doc/layout
+	for cell in $(LAYOUT_CELLS); do \
+	    $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/layout/$$cell.png || exit 1; \
+	done
 
 # Built next to the committed model, from a folder where --out reads the same,
 # so that the first lines agree

@@ -11,4 +11,13 @@ xbuffer tank out vbs vdda vssa lna_buffer
 * Inverting connection: the secondary's dot end (s1) is grounded, so the drain
 * current induced in the source winding cancels the input capacitance.
 xxfmr vdda tank vssa src lna_xfmr
+
+* Routes between the cells and to the transformer's terminals, estimated as
+* wire loads until the top level is drawn: tank and src run about 100 um on
+* met4 and met3 to the windings' terminals, vg from the bias and fast-charge
+* cells to the stage, out from the buffer to the pin.
+Cr_tank tank vssa 30f
+Cr_src src vssa 20f
+Cr_vg vg vssa 10f
+Cr_out out vssa 10f
 .ends lna

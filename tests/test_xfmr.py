@@ -76,11 +76,16 @@ def test_geometry_is_consistent():
 
 
 def test_k_times_tank_q_limit():
-    with pytest.raises(xfmr.DesignError, match="0.72"):
-        xfmr.design(2.44e9, inductance=6e-9, ratio=0.58, k=0.2, q=10, tank_q=3.6)
-    accepted = xfmr.design(2.44e9, inductance=6e-9, ratio=0.58, k=0.2, q=10, tank_q=3.25)
+    # n = 0.42 allows k*QL up to 0.7, exactly
+    with pytest.raises(xfmr.DesignError, match="0.72 is above n/0.6 = 0.7;"):
+        xfmr.design(2.44e9, inductance=6e-9, ratio=0.42, k=0.2, q=10, tank_q=3.6)
+    accepted = xfmr.design(2.44e9, inductance=6e-9, ratio=0.42, k=0.2, q=10, tank_q=3.25)
     assert accepted.k_tank_q == pytest.approx(0.65)
-    xfmr.design(2.44e9, inductance=6e-9, ratio=0.58, k=0.2, q=10, tank_q=3.5)
+    xfmr.design(2.44e9, inductance=6e-9, ratio=0.42, k=0.2, q=10, tank_q=3.5)
+    # n = 0.58 allows up to 0.967
+    with pytest.raises(xfmr.DesignError, match="0.99 is above n/0.6 = 0.967"):
+        xfmr.design(2.44e9, inductance=6e-9, ratio=0.58, k=0.3, q=10, tank_q=3.3)
+    xfmr.design(2.44e9, inductance=6e-9, ratio=0.58, k=0.3, q=10, tank_q=3.2)
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -129,7 +134,7 @@ def test_cli_prints_table():
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"--tank-q": "3.6"}, "0.72 is above 0.7"),
+    ({"--tank-q": "5"}, "1 is above n/0.6 = 0.967"),
     ({"--k": "abc"}, "argument --k"),
     ({"--k": "1"}, "k must"),
     ({"--k": "-0.2"}, "k must"),

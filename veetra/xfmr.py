@@ -18,8 +18,9 @@ from veetra.units import Parser, argument_value, format_argument
 
 SUBCIRCUIT = "lna_xfmr"
 
-# Input resistance goes negative below the tank resonance above this product
-K_TANK_Q_LIMIT = 0.7
+# The input resistance is about wT*n*Lp*(n - 0.6*k*QL) below the tank
+# resonance, so it goes negative where k*QL passes n/0.6 (0.7 at n = 0.42)
+K_TANK_Q_PER_RATIO = 1 / 0.6
 
 # Square spiral, modified Wheeler expression of S. S. Mohan et al., "Simple
 # Accurate Expressions for Planar Spiral Inductances", IEEE JSSC 34(10), 1999,
@@ -220,10 +221,11 @@ def design(freq, *, inductance=None, reactance=None, ratio, k, q, tank_q,
         raise DesignError(f"spacing and gap must be at least the metal5 minimum of "
                           f"{MET5_MIN_SPACING * 1e6:g} um")
 
-    # The tolerance keeps 0.2 * 3.5, which is 0.70000000000000007 in floating point, legal
-    if k * tank_q > K_TANK_Q_LIMIT * (1 + 1e-9):
+    # The tolerance keeps 0.2 * 3.5 = 0.7 at n = 0.42 legal in floating point
+    limit = ratio * K_TANK_Q_PER_RATIO
+    if k * tank_q > limit * (1 + 1e-9):
         raise DesignError(
-            f"k*QL = {k * tank_q:.3g} is above {K_TANK_Q_LIMIT}; the input resistance "
+            f"k*QL = {k * tank_q:.3g} is above n/0.6 = {limit:.3g}; the input resistance "
             f"goes negative below the tank resonance")
 
     secondary_inductance = ratio**2 * inductance
@@ -380,7 +382,7 @@ def parser():
     result.add_argument("--q", type=argument_value, required=True,
                         help="Q of each winding at the design frequency")
     result.add_argument("--tank-q", type=argument_value, required=True, metavar="QL",
-                        help="loaded Q of the drain tank; k*QL may not exceed 0.7")
+                        help="loaded Q of the drain tank; k*QL may not exceed N/0.6")
     result.add_argument("--turns", type=whole_number, default=DEFAULT_TURNS,
                         help="primary turns for the geometry estimate (default %(default)s)")
     result.add_argument("--spacing", type=argument_value, default=DEFAULT_SPACING, metavar="M",

@@ -6,24 +6,31 @@ S {}
 E {}
 T {Veetra LNA bias} -480 -420 0 0 0.5 0.5 {}
 T {en receiver on vdda} -140 340 0 0 0.25 0.25 {}
-T {iref switch. It opens in power-down,
-so the reference source draws nothing.} 200 -180 0 0 0.25 0.25 {}
-T {Replica stack. M2r is one M2 finger
-at 2.5 um, M1r one M1 finger
-(ratio 120).} 200 280 0 0 0.25 0.25 {}
+T {iref switch, HVT, 24 um wide. It opens
+in power-down, so the reference source
+draws nothing; wide, so it drops little
+of the source's compliance.} 200 -180 0 0 0.25 0.25 {}
+T {Replica stack at a ratio of 60. M2r is
+half an M2 finger, M1r two M1 fingers.
+Rd1r is 60 times the source winding's
+DC resistance, so M1r sees M1's source
+drop and the copy holds over corners.} 200 280 0 0 0.25 0.25 {}
 T {Follower closing the diode loop. LVT
-and wide for iref headroom at ss_cold.} 560 -20 0 0 0.25 0.25 {}
+and 80 um wide for the source's
+compliance at ss_cold.} 560 -20 0 0 0.25 0.25 {}
 T {Follower load, a few uA. Its current
 need not match anything.} 560 280 0 0 0.25 0.25 {}
 T {Gate line filter, about 40 kohm.
 About 280 ns with the 7 pF gate node.} 900 -20 0 0 0.25 0.25 {}
 T {wire load} 490 -240 0 0 0.25 0.25 {layer=8}
 T {wire load} 1010 200 0 0 0.25 0.25 {layer=8}
-T {Buffer bias. M9 copies M1r (same
-finger) into the 2:1 pfet mirror,
-then the long diode M4r.} 1260 100 0 0 0.25 0.25 {}
-T {One M4 finger (0.86 um, L 0.5).
-M4 has 108, about 1.1 mA.} 1560 100 0 0 0.25 0.25 {}
+T {Buffer bias. M9 is one M1 finger
+over two Rd1r, so it copies half of
+iref into the 2:1 pfet mirror, then
+the long diode M4r.} 1260 100 0 0 0.25 0.25 {}
+T {One M4 finger (1.72 um, L 1).
+M4 has 96, about 1.0 mA. L 1 keeps
+the copy steady against out's level.} 1560 100 0 0 0.25 0.25 {}
 T {vbs filter, about 20 kohm and 1.8 pF.
 Keeps the mirror noise off M4.} 1860 120 0 0 0.25 0.25 {}
 T {Power-down. Every gate line and the follower gate go to ground,
@@ -46,7 +53,7 @@ N 270 50 270 70 {lab=d1r}
 N 270 20 300 20 {lab=vssa}
 N 270 150 270 170 {lab=d1r}
 N 210 200 230 200 {lab=vb}
-N 270 230 270 250 {lab=vssa}
+N 270 230 270 250 {lab=s1r}
 N 270 200 300 200 {lab=vssa}
 N 620 -150 620 -130 {lab=vdda}
 N 560 -100 580 -100 {lab=x}
@@ -73,7 +80,7 @@ N 1620 -310 1620 -290 {lab=vdda}
 N 1620 -260 1650 -260 {lab=vdda}
 N 1320 -30 1320 -10 {lab=p}
 N 1260 20 1280 20 {lab=vb}
-N 1320 50 1320 70 {lab=vssa}
+N 1320 50 1320 70 {lab=s9}
 N 1320 20 1350 20 {lab=vssa}
 N 1620 -30 1620 -10 {lab=bsd}
 N 1560 20 1580 20 {lab=bsd}
@@ -146,10 +153,10 @@ C {devices/lab_pin.sym} -80 210 0 1 {name=l5 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} -140 260 0 0 {name=l6 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -80 310 0 1 {name=l7 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -50 260 0 1 {name=l8 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 250 -260 0 0 {name=Msw
-W=4
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 250 -260 0 0 {name=Msw
+W=24
 L=0.15
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -157,7 +164,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -210 0 1 {name=l9 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 210 -260 0 0 {name=l10 sig_type=std_logic lab=enb}
@@ -181,9 +188,9 @@ C {devices/lab_pin.sym} 210 20 0 0 {name=l14 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 270 70 0 1 {name=l15 sig_type=std_logic lab=d1r}
 C {devices/lab_pin.sym} 300 20 0 1 {name=l16 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=M1r
-W=5
+W=10
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -195,12 +202,12 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 270 150 0 1 {name=l17 sig_type=std_logic lab=d1r}
 C {devices/lab_pin.sym} 210 200 0 0 {name=l18 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 270 250 0 1 {name=l19 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 270 250 0 1 {name=l19 sig_type=std_logic lab=s1r}
 C {devices/lab_pin.sym} 300 200 0 1 {name=l20 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=Mf
-W=40
+W=80
 L=0.5
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -215,7 +222,7 @@ C {devices/lab_pin.sym} 560 -100 0 0 {name=l22 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 620 -50 0 1 {name=l23 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 650 -100 0 1 {name=l24 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=Mfl
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -302,11 +309,11 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l44 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 1260 20 0 0 {name=l45 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 1320 70 0 1 {name=l46 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1320 70 0 1 {name=l46 sig_type=std_logic lab=s9}
 C {devices/lab_pin.sym} 1350 20 0 1 {name=l47 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 20 0 0 {name=M4r
-W=0.86
-L=0.5
+W=1.72
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -417,3 +424,30 @@ C {devices/lab_pin.sym} 1620 470 0 1 {name=l73 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 1560 520 0 0 {name=l74 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l75 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1650 520 0 1 {name=l76 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/res_generic_po.sym} 420 300 0 0 {name=Rd1r
+W=2
+L=6.4
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l90 sig_type=std_logic lab=s1r}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l91 sig_type=std_logic lab=vssa}
+T {Degeneration, 154 ohm (3.2 squares).} 440 290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_generic_po.sym} 1420 120 0 0 {name=Rd9a
+W=2
+L=6.4
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1420 90 0 1 {name=l92 sig_type=std_logic lab=s9}
+C {devices/lab_pin.sym} 1420 150 0 1 {name=l93 sig_type=std_logic lab=m9}
+C {sky130_fd_pr/res_generic_po.sym} 1420 220 0 0 {name=Rd9b
+W=2
+L=6.4
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1420 190 0 1 {name=l94 sig_type=std_logic lab=m9}
+C {devices/lab_pin.sym} 1420 250 0 1 {name=l95 sig_type=std_logic lab=vssa}
+T {Two Rd1r units: one finger
+needs twice M1r's resistor.} 1440 170 0 0 0.25 0.25 {}

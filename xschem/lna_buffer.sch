@@ -6,11 +6,12 @@ S {}
 E {}
 T {Veetra LNA output buffer} -480 -340 0 0 0.5 0.5 {}
 T {Follower into the 200 fF mixer input.
-gm about 15 mS at 1.1 mA puts the
+gm about 15 mS at 1.0 mA puts the
 output pole near 12 GHz.} 160 -120 0 0 0.25 0.25 {}
-T {Current sink, 108 fingers of 0.86 um
-like M4r. Long and at low gm/Id, so
-its noise stays small.} 160 140 0 0 0.25 0.25 {}
+T {Current sink, 96 fingers of 1.72 um at
+L 1 like M4r. Long and at low gm/Id, so
+its noise stays small; L 1 holds its
+current within budget at ff_hot.} 160 140 0 0 0.25 0.25 {}
 T {wire load} 210 50 0 0 0.25 0.25 {layer=8}
 N 20 -150 20 -130 {lab=vdda}
 N -40 -100 -20 -100 {lab=tank}
@@ -45,9 +46,9 @@ C {devices/lab_pin.sym} -40 -100 0 0 {name=l2 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 50 -100 0 1 {name=l4 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M4
-W=92.88
-L=0.5
-nf=108
+W=165.12
+L=1
+nf=96
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -9,10 +9,11 @@ T {fc and en NAND on vdda. The switch
 closes only while the amplifier is on.} 20 320 0 0 0.25 0.25 {}
 T {fcb inverter} 520 140 0 0 0.25 0.25 {}
 T {Transmission gate across Rf. vb sits mid-rail,
-so at ss_cold both halves are weak: 4 and 8 um
-keep the fast charge working there, and the
-charge they inject into the 7 pF gate node
-is estimated by hand near 0.3 mV.} 860 140 0 0 0.25 0.25 {}
+so at ss_cold standard-threshold halves are both
+nearly off (11.5 kohm). LVT halves, 4 um and
+8 um, keep it under 5 kohm there. The charge
+they inject into the 7 pF gate node is
+estimated by hand near 0.3 mV.} 860 140 0 0 0.25 0.25 {}
 T {About 2.8 kohm in series. With the gate node it
 puts a zero near 8 MHz in the replica loop, which
 a wide switch alone would lose (41 deg at ff_cold).} 1320 -60 0 0 0.25 0.25 {}
@@ -159,9 +160,9 @@ C {devices/lab_pin.sym} 580 10 0 1 {name=l21 sig_type=std_logic lab=fci}
 C {devices/lab_pin.sym} 520 60 0 0 {name=l22 sig_type=std_logic lab=fcb}
 C {devices/lab_pin.sym} 580 110 0 1 {name=l23 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 610 60 0 1 {name=l24 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 0 {name=Msp
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -160 0 0 {name=Msp
 W=8
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -170,13 +171,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -110 0 1 {name=l25 sig_type=std_logic lab=vbr}
 C {devices/lab_pin.sym} 860 -160 0 0 {name=l26 sig_type=std_logic lab=fcb}
 C {devices/lab_pin.sym} 920 -210 0 1 {name=l27 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 950 -160 0 1 {name=l28 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=Msn
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 60 0 0 {name=Msn
 W=4
 L=0.15
 nf=1
@@ -187,7 +188,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 920 10 0 1 {name=l29 sig_type=std_logic lab=vbr}
 C {devices/lab_pin.sym} 860 60 0 0 {name=l30 sig_type=std_logic lab=fci}

@@ -5,30 +5,37 @@ V {}
 S {}
 E {}
 T {Veetra LNA input stage} -480 -420 0 0 0.5 0.5 {}
-T {DC block, 6 pF. Its reactance adds
-to the input loop, so we keep it large
-(0.2 dB of noise at ss_hot against 4 pF).} -200 180 0 0 0.25 0.25 {}
+T {DC block, six 28.5 um MIM units, 9.7 pF.
+Its reactance adds to the input loop, so
+it is large. Bottom plate on rfin: the
+plate's substrate capacitance loads the
+50 ohm side, not the gate.} -200 180 0 0 0.25 0.25 {}
 T {wire load} 110 120 0 0 0.25 0.25 {layer=8}
-T {Gate-source MIM, 0.17 pF. Kept small:
-C_in of about 0.9 pF with Cgs leaves more
-of the source voltage across the gate.} 170 380 0 0 0.25 0.25 {}
+T {Gate-source MIM, 0.26 pF. With Cgs it
+sets C_in, which centres the match
+between ss_cold and ff_hot.} 170 380 0 0 0.25 0.25 {}
 T {Input device, 120 fingers of 5 um.
-gm about 45 mS at 2.8 mA. The
-replica M1r in lna_bias is one finger.} 380 180 0 0 0.25 0.25 {}
+gm about 45 mS at 2.6 mA. The
+replica M1r in lna_bias is two fingers.} 380 180 0 0 0.25 0.25 {}
 T {wire load} 610 320 0 0 0.25 0.25 {layer=8}
-T {Cascode, 60 fingers of 5 um at the
-density of M2r. Isolates the tank.} 500 -120 0 0 0.25 0.25 {}
-T {Tank trim. The transformer, M2 drain
-and buffer gate make up the rest.} 680 -240 0 0 0.25 0.25 {}
+T {Cascode, 30 fingers of 5 um at the
+density of M2r. Half the first cut's
+width: less capacitance at d1, so less
+of its noise reaches the output.} 500 -120 0 0 0.25 0.25 {}
+T {Tank trim, 0.12 pF of about 0.85 pF.
+The transformer, M2 drain, M3 gate and
+wiring make up the rest.} 680 -240 0 0 0.25 0.25 {}
 T {De-Q resistor across the tank.
-Holds k*QL at 0.65 (QL about 2.6).} 1000 -240 0 0 0.25 0.25 {}
+Holds QL at about 3.1, so k*QL = 0.93
+stays under n/0.6 = 0.97.} 1000 -240 0 0 0.25 0.25 {}
 T {wire load} 1370 -300 0 0 0.25 0.25 {layer=8}
 T {en receiver on vdda} -140 880 0 0 0.25 0.25 {}
 T {Cascode gate driver. vcas is at vdda
-when on, at ground in power-down.} 210 880 0 0 0.25 0.25 {}
-T {vcas decoupling, 4 pF} 520 780 0 0 0.25 0.25 {}
-N -150 50 -150 70 {lab=rfin}
-N -150 130 -150 150 {lab=vg}
+when on, at ground in power-down. Mcp
+is HVT: it leaks less at ff_hot.} 210 880 0 0 0.25 0.25 {}
+T {vcas decoupling, four 22.5 um units, 4 pF} 520 780 0 0 0.25 0.25 {}
+N -150 50 -150 70 {lab=vg}
+N -150 130 -150 150 {lab=rfin}
 N 60 50 60 70 {lab=vg}
 N 60 130 60 150 {lab=vssa}
 N 250 250 250 270 {lab=vg}
@@ -76,17 +83,17 @@ C {devices/iopin.sym} -440 -40 0 0 {name=p5 lab=src sim_pinnumber=5}
 C {devices/ipin.sym} -420 0 0 0 {name=p6 lab=en sim_pinnumber=6}
 C {devices/iopin.sym} -440 40 0 0 {name=p7 lab=vdda sim_pinnumber=7}
 C {devices/iopin.sym} -440 80 0 0 {name=p8 lab=vssa sim_pinnumber=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -150 100 0 0 {name=Cc model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -150 50 0 1 {name=l1 sig_type=std_logic lab=rfin}
-C {devices/lab_pin.sym} -150 150 0 1 {name=l2 sig_type=std_logic lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -150 100 0 0 {name=Cc model=cap_mim_m3_1 W=28.5 L=28.5 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} -150 50 0 1 {name=l1 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} -150 150 0 1 {name=l2 sig_type=std_logic lab=rfin}
 C {devices/capa.sym} 60 100 0 0 {name=Cw_vg
 m=1
-value=10f
+value=20f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 60 50 0 1 {name=l3 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 60 150 0 1 {name=l4 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=Cex model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=Cex model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 250 0 1 {name=l5 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 250 350 0 1 {name=l6 sig_type=std_logic lab=src}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M1
@@ -114,9 +121,9 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 560 250 0 1 {name=l11 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 560 350 0 1 {name=l12 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=M2
-W=300
+W=150
 L=0.15
-nf=60
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -130,12 +137,12 @@ C {devices/lab_pin.sym} 420 -190 0 1 {name=l13 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 360 -140 0 0 {name=l14 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l15 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 450 -140 0 1 {name=l16 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -320 2 0 {name=Ct model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -320 2 0 {name=Ct model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l17 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l18 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/res_high_po.sym} 1060 -320 0 0 {name=Rq
 W=5.73
-L=4.43
+L=6.1
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -183,7 +190,7 @@ C {devices/lab_pin.sym} -80 750 0 1 {name=l28 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} -140 800 0 0 {name=l29 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -80 850 0 1 {name=l30 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -50 800 0 1 {name=l31 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 250 620 0 0 {name=Mcp
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 250 620 0 0 {name=Mcp
 W=4
 L=0.15
 nf=1
@@ -194,7 +201,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 270 670 0 1 {name=l32 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 210 620 0 0 {name=l33 sig_type=std_logic lab=enb}
@@ -217,6 +224,6 @@ C {devices/lab_pin.sym} 270 750 0 1 {name=l36 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 210 800 0 0 {name=l37 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 270 850 0 1 {name=l38 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 300 800 0 1 {name=l39 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 710 0 0 {name=Ccas model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 710 0 0 {name=Ccas model=cap_mim_m3_1 W=22.5 L=22.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 560 660 0 1 {name=l40 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 560 760 0 1 {name=l41 sig_type=std_logic lab=vssa}
