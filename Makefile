@@ -7,13 +7,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON := python3
 PYTHON_EXE ?= python3
 
-# Transformer: 5 nH primary, 1.68 nH secondary, k 0.30, tank QL 3.1
-XFMR_ARGS := --freq 2.44e9 --inductance 5n --ratio 0.579 --k 0.30 --q 10 --tank-q 3.1
+# Transformer: 5 nH primary, 1.68 nH secondary, k 0.25, tank QL 3.5
+XFMR_ARGS := --freq 2.44e9 --inductance 5n --ratio 0.579 --k 0.25 --q 10 --tank-q 3.5
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUT_CELLS := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlists layout pictures xfmr rtl build benches check test signoff clean
+.PHONY: all deps netlists layout pictures xfmr rtl build benches crossings check test signoff clean
 
 all: build benches
 
@@ -34,12 +34,13 @@ build/xschem/%.spice: xschem/%.sch
 	    -o build/xschem -N $*.spice $<
 	test -s $@
 
-# Each drawn cell is one Magic script, run in build/layout, where it saves
+# Each drawn cell is one Magic script, with the drawing helpers of
+# layout/draw.tcl, run in build/layout, where it saves
 # CELL.mag with its kit devices and writes CELL.gds. Magic exits 0 after an
 # error in the script, so a missing output is what fails the build.
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds build/layout/%.mag: layout/%.tcl
+build/layout/%.gds build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f build/layout/$*.gds build/layout/$*.mag
 	cd build/layout && { magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
@@ -78,6 +79,10 @@ benches: build
 	    grep "^$$bench tt:" build/bench_$$bench.log >> build/results_tt.txt || exit 1; \
 	done
 	cat build/results_tt.txt
+
+# Every bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings: build
+	$(PYTHON) -m veetra.crossings
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -117,3 +117,92 @@ Second round
        a zero near 8 MHz and restores the margin.
      - loop bench at every corner (row bias_loop_phase_margin, at least 45 deg):
        88 deg or more.
+
+Review of the first cut
+-----------------------
+
+The first cut met every binding row it could measure on the schematic, and a
+second review read its netlists, benches and wake waveform to see which margins
+would survive layout. Its seven findings and what became of them are below. The
+figures in the last column come from ``signoff run signoff/lna.toml`` with the
+four cells extracted from their layouts (capacitance only), unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The match was not centred: S11 of -10.8 dB at ss_cold and -9.1 dB at
+       ff_hot, with the gain peaking at 2.29 to 2.40 GHz. With 50 fF on the
+       tank, the worst of 20 mismatch samples at ss_cold read -6.46 dB.
+     - medium
+     - Re-centred on the drawn cells: a 5 nH primary at ratio 0.579 and k 0.25,
+       a tank QL of 3.5, Cex of 0.29 pF, Ct of 0.13 pF and half the cascode.
+       Ct and Cex were re-trimmed on the extracted cells, together with k and
+       Rq after the stability fix (see the design failures). The ac bench
+       prints the frequency of peak gain.
+     - own rows s11_mismatch_corners (at most -9 dB) and
+       gain_mismatch_corners, 20 seeds at ss_cold and ff_hot: -9.23 dB worst
+       (ss_cold), gain 17.8 dB or more.
+   * - 12
+     - The replica M1r was one finger at a ratio of 120, and its mismatch set
+       most of the S11 spread (sigma 0.89 dB).
+     - medium
+     - M1r is two unit fingers at a ratio of 60, with a degeneration resistor
+       of 60 times the source winding's DC resistance, drawn in one row with
+       M9 and dummies at both ends. The reference budget (43 uA within the
+       0.1 mA bias budget) fixes the replica's area, so the spread cannot
+       shrink much further at M1's current density.
+     - stretch rows stage_current_spread and buffer_current_spread (supply
+       bench, 20 seeds at tt): sigma over mean 6.4 % and 9.5 %. S11 sigma at
+       ss_cold is 1.17 dB against 3.8 dB of nominal margin.
+   * - 13
+     - Row iref_headroom read vdda minus the replica's drain, which hid the
+       switch's drop. The reference itself had 0.144 V at ss_cold.
+     - low
+     - The row now reads vdda minus the iref pin. The iref switch is 24 um of
+       pfet_01v8_hvt, and the follower is 80 um of nfet_01v8_lvt. The README
+       gives the reference's compliance.
+     - row iref_headroom (at least 0.15 V): 0.220 V at ss_cold.
+   * - 14
+     - The stage and buffer currents were held to their budgets at tt only,
+       and read 2.97 and 1.23 mA at ff_hot.
+     - low
+     - Each block's supply is metered on its own net, and the rows hold every
+       corner. The buffer's sink is now 96 fingers at L 1 um (1.07 mA at
+       ff_hot). The stage keeps an exception at ff_hot, written in the README
+       and the pending list.
+     - rows stage_current, buffer_current and bias_current: stage 2.91 mA at
+       ff_hot (4 % over, pending), buffer 1.07 mA, bias 0.077 mA.
+   * - 15
+     - Cc's bottom plate sat on vg, about 40 fF to substrate on the most
+       sensitive node.
+     - low
+     - Cc is turned, top plate on vg and bottom plate on rfin.
+     - lvs of lna_stage, which compares the MIM's plates in order. The
+       extracted vg has 17 fF to vssa.
+   * - 16
+     - The noise budget was a one-off breakdown, and ss_hot had 0.6 dB of
+       margin.
+     - medium
+     - The noise bench prints each block's share of the added noise (M1, M2,
+       Rq, the gate resistor, the windings, the buffer, the rest).
+     - noise bench at every corner: at ss_hot M1 40 %, M2 21 %, windings 13 %,
+       Rq 11 %, buffer 8 %, Rg 7 %. NF 4.54 dB at ss_hot misses our own
+       0.5 dB margin by 0.04 dB (row nf_margin, pending with three attempts).
+   * - 17
+     - IIP3 had 4 dB of margin at tt and could be lost while re-centring.
+     - low
+     - Checked once by hand on the re-centred design (see the last column);
+       the model and its row belong to the next stage of work.
+     - a two-tone transient at tt on the extracted cells, run once outside CI
+       (2.44 and 2.45 GHz at -41, -36 and -31 dBm each): IIP3 of -12.9, -13.3
+       and -14.4 dBm, about 2 dB inside the limit, down from about 4 dB. The
+       lower k and the gate resistor that the stability fix needed cost the
+       rest. The model's row iip3 is pending.

@@ -82,3 +82,107 @@ narrow switch's on-resistance had been doing the compensation. We put about
 2.8 kohm of res_high_po in series with the switch, which puts a zero near 8 MHz
 and brings the worst case to 88 deg (ss_hot, fc low), while ss_cold still wakes in
 0.37 us.
+
+Match off centre once layout capacitance was added
+--------------------------------------------------
+
+The first cut's tank was almost all junction and gate capacitance (Ct 0.1 pF
+of about 0.7 pF), and its match had drifted to S11 of -10.8 dB at ss_cold and
+-9.1 dB at ff_hot, with the gain peaking at 2.29 to 2.40 GHz. With the tank's
+wire load raised from 20 fF to 50 fF, the ac bench under 20 mismatch seeds at
+ss_cold read -6.46 dB in its worst sample, past the -7 dB limit. Moving Ct or
+Cex alone traded one corner for the other, because the match spread between
+ss_cold and ff_hot follows gm1 times the source winding's resistance and the
+tank frequency together. We re-centred with a 5 nH primary at a turns ratio of
+0.579 and k of 0.30, a tank QL of 3.1, Cex of 0.26 pF and half the cascode
+width, and put 50 fF on the tank, 30 fF on src and 30 fF on vg as wire loads
+until the cells were drawn. The sizing tool's rule k·QL at most 0.7 was the
+special case n = 0.42 of the real condition k·QL at most n/0.6, and the tool
+now applies the general one.
+
+Stage current 10 % high at ff_hot
+---------------------------------
+
+The replica copies M1's current only while M2r stays in saturation. At
+ff_hot the follower's gate, which is M2r's drain, sits low because the
+low-threshold follower needs little gate drive, and M2r entered the triode
+region, so the stage drew 2.97 mA against 2.70 mA at tt. A resistor of 60
+times the source winding's DC resistance under M1r, and 120 times under M9,
+gives the replica the same source drop as M1 and removed part of the error.
+The rest stays (2.86 mA at ff_hot against the 2.8 mA budget), because a lower
+reference current to hold the budget costs noise at ss_hot.
+
+Fast-charge switch dead at ss_cold
+----------------------------------
+
+The drawn fast-charge cell's own bench read 11.5 kohm of switch resistance at
+ss_cold, against 3.6 kohm at tt. vb sits near 0.79 V there, so with regular
+threshold devices both halves of the transmission gate had less than 0.1 V of
+overdrive. Low-threshold halves (nfet_01v8_lvt at L 0.15 and pfet_01v8_lvt at
+its least length of 0.35 um) keep the overdrive.
+
+Power-down leakage of the wider switches
+----------------------------------------
+
+Widening the iref switch for compliance raised the power-down current at
+ff_hot to 0.67 uA, most of it subthreshold leakage of the standard pfets that
+sit across vdda when off. The iref switch and the cascode gate driver's pfet
+are now pfet_01v8_hvt, and the supply bench reads 0.06 uA at ff_hot.
+
+Negative input resistance near 8 GHz once M1 was extracted
+----------------------------------------------------------
+
+With the drawn stage in place of its schematic, the stability bench read
+Rollett K of -177 at 10 GHz at ss_cold, and Re Z_in fell to -1.5 ohm near
+8.3 GHz. The schematic had K of 2.3 or more. Swapping cells one at a time in
+the extracted netlist put the cause in M1 alone. The schematic draws M1 as one
+device of 120 fingers, and the model's fixed body resistances then damp the
+junctions of all 120 fingers as if they were one small device. Extracted, M1 is
+120 single-finger devices, each with its own body resistances, and that hidden
+loss is gone. Above the resonance of the source winding with the capacitance on
+src (the winding's own oxide capacitance, M1's junctions and the wiring), the
+source impedance turns capacitive, and gm times a capacitive source impedance
+is a negative input resistance. None of the coupling capacitances of the
+layout mattered when removed one by one.
+
+A shunt RC at the input or on vg cured it but cost 0.3 to 0.6 dB of noise
+figure at ss_hot. A 6 ohm poly resistor in series with M1's gates (Rg) cures it
+for 0.15 dB, together with a lower k of 0.25, Rq of L 8 and Cex and Ct re-trimmed
+to 12 and 8 um. With 4 ohm, K stayed negative at ss_cold. Note that the gate
+fingers add real poly resistance of about 4.5 ohm in series (5 um fingers
+contacted at one end), which capacitance-only extraction does not see, so the
+noise figure in silicon will read somewhat higher than the sign-off's.
+
+Floating sources in the first buffer layout
+-------------------------------------------
+
+The first buffer layout failed LVS with every M4 source and every body
+floating. Magic's generator draws the guard ring in local interconnect only
+unless ``viagb`` and ``viagt`` are given, so the metal1 rail and the source
+stubs touched nothing. Every ring now takes both options.
+
+MIM clearance in the stage and bias layouts
+-------------------------------------------
+
+Magic's DRC flagged capm.11 where the metal3 of a via stack came within 0.5 um
+of Ct and 1.2 um of Ccas, and within 0.7 um of Cbs in the bias cell. A MIM needs
+1.34 um to any metal3 that is not its own plate. The stacks were pulled back,
+and Cbs's top plate now lands above the capacitor through a longer metal4 lead.
+
+Tap rings drawn by hand
+-----------------------
+
+The bias cell's own tap rings first ran their contacts into the corners, which
+broke licon.7 and li.5, and the metal1 over the contacts ended flush with them
+(met1.4, met1.5). The contacts now stop 0.25 um short of each corner, as the
+kit's own ring does, and the metal1 runs 0.06 um past each end.
+
+Wire loads far below the drawn cells
+------------------------------------
+
+The schematic carried 20 fF on the tank, 10 fF on src and 20 fF on vg. The
+extracted stage has 48 fF on the tank, 174 fF on src and 67 fF on M1's gates,
+most of it the coupling between neighbouring source and drain stripes inside
+the fingered devices (about 0.77 fF a pair), and the buffer puts 72 fF on out
+against 10 fF. The match moved to S11 of -7.0 dB at ss_cold before Ct was
+trimmed, which is why every row is now judged on the extracted cells.

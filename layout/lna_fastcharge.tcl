@@ -3,41 +3,12 @@
 cellname create lna_fastcharge
 load lna_fastcharge
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# A straight wire between two points, its ends squared off by half its width
-proc wire {layer x1 y1 x2 y2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Via1 with 0.03 um more metal above and below for the one-direction
-# enclosure. It stays 0.26 um wide, so vias on both stripes of one device
-# still clear each other by 0.18 um.
-proc via {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Kit device whose guard ring has its lower left corner at x y
 proc device {name x y type args} {
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::$type $name {*}$args guard 1
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
 }
 
 # Column centres in um, with the vssa ring line at y = 0. Rings of unequal
@@ -48,16 +19,16 @@ set c1 1.09
 set c2 3.13
 set c3 5.17
 set c4 7.21
-set c5 9.41
+set c5 9.61
 set top 15.31
-set width 10.6
+set width 10.8
 
 # NMOS row: gate contact on top only, ring tied to vssa along the bottom
 set nmos {sky130_fd_pr__nfet_01v8 l 0.15 nf 1 botc 0 viagb 100}
 device Ma3 [expr {$c1 - 0.79}] 0 {*}$nmos w 1
 device Ma4 [expr {$c2 - 0.79}] 0 {*}$nmos w 1
 device Mb2 [expr {$c3 - 0.79}] 0 {*}$nmos w 0.5
-device Msn [expr {$c4 - 0.79}] 0 {*}$nmos w 4
+device Msn [expr {$c4 - 0.79}] 0 sky130_fd_pr__nfet_01v8_lvt l 0.15 nf 1 botc 0 viagb 100 w 4
 
 # Rs keeps its taps 0.3 um clear of the PMOS well beside it
 device Rs [expr {$c5 - 0.74}] 0 sky130_fd_pr__res_high_po_0p35 l 2 viagb 100
@@ -67,7 +38,7 @@ set pmos {sky130_fd_pr__pfet_01v8 l 0.15 nf 1 topc 0 viagt 100}
 device Ma1 [expr {$c1 - 0.79}] [expr {$top - 2.31}] {*}$pmos w 1
 device Ma2 [expr {$c2 - 0.79}] [expr {$top - 2.31}] {*}$pmos w 1
 device Mb1 [expr {$c3 - 0.79}] [expr {$top - 2.31}] {*}$pmos w 1
-device Msp [expr {$c4 - 0.79}] [expr {$top - 9.31}] {*}$pmos w 8
+device Msp [expr {$c4 - 0.79}] [expr {$top - 9.31}] sky130_fd_pr__pfet_01v8_lvt l 0.35 nf 1 topc 0 viagt 100 w 8
 
 # Rails
 rect metal1 0 -0.585 $width 0.115
@@ -99,8 +70,9 @@ wire metal2 $fcb_x1 1.2 $fcb_x1 14.1
 wire metal2 $fcb_x2 5.9 $fcb_x2 14.1
 wire metal2 $fcb_x1 5.9 $fcb_tap 5.9
 via $fcb_tap 5.9
-wire metal1 $fcb_tap 5.9 $c4 5.9
-wire metal1 $c4 5.9 $c4 6.515 0.17
+set msp_gate [expr {$c4 + 0.1}]
+wire metal1 $fcb_tap 5.9 $msp_gate 5.9
+wire metal1 $msp_gate 5.9 $msp_gate 6.515 0.17
 
 # na between the NAND's NMOS pair
 via [expr {$c1 + 0.22}] 0.8
@@ -117,15 +89,19 @@ via [expr {$c3 + 0.45}] 5.2
 wire metal1 [expr {$c3 + 0.45}] 5.2 $c4 5.2
 wire metal1 $c4 4.75 $c4 5.2 0.17
 
-# vg and vbr straight across the gap between Msn and Msp
+# vg and vbr across the gap between Msn and Msp. Msp's longer gate puts
+# its vbr stripe 0.2 um right of Msn's, so vbr steps over at the Rs branch.
 set vg_x [expr {$c4 - 0.22}]
 set vbr_x [expr {$c4 + 0.22}]
-foreach x [list $vg_x $vbr_x] {
-    via $x 4.3
-    via $x 7.0
-    wire metal2 $x 4.3 $x 7.0
-}
+set vbr_top_x [expr {$c4 + 0.42}]
+via $vg_x 4.3
+via $vg_x 7.0
+wire metal2 $vg_x 4.3 $vg_x 7.0
+via $vbr_x 4.3
+via $vbr_top_x 7.0
+wire metal2 $vbr_x 4.3 $vbr_x 5.0
 wire metal2 $vbr_x 5.0 $c5 5.0
+wire metal2 $vbr_top_x 5.0 $vbr_top_x 7.0
 via $c5 5.0
 
 # vb out of the bottom contact of Rs to the cell's edge

@@ -243,15 +243,18 @@ def test_follower_with_quoted_junction_formulas():
 
 def test_no_follower_fails():
     text = bias_case().replace("XXMf vdda x vb", "XXMf vdda x d1r")
-    with pytest.raises(LoopGainError, match="exactly one device with gate x and source vb, found none"):
+    with pytest.raises(LoopGainError, match="no device with gate x between vdda and vb, found none"):
         loopgain.insert_break(text)
 
 
-def test_two_followers_fail():
-    text = bias_case().replace("XXMpx x enb vssa", "XXMf2 vdda x vb vssa sky130_fd_pr__nfet_01v8_lvt\n"
+def test_every_follower_finger_moves():
+    # extracted fingers, the second with drain and source swapped
+    text = bias_case().replace("XXMpx x enb vssa", "X7 vb x vdda vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5\n"
                                "XXMpx x enb vssa")
-    with pytest.raises(LoopGainError, match="found XXMf, XXMf2"):
-        loopgain.insert_break(text)
+    broken = loopgain.insert_break(text)
+    assert "X7 vb x_loop vdda vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5" in broken
+    assert "XXMf vdda x_loop vb vssa" in broken
+    assert "XXMpx x enb vssa" in broken
 
 
 def test_missing_cell_fails():

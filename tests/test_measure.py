@@ -401,3 +401,90 @@ def test_wake_cli(tmp_path):
     result = run("wake", str(tmp_path / "wake.txt"), "--tone", "2.44G", "--available", "10m",
                  "--threshold", "0.9", "--floor-db", "15")
     assert_cli_error(result, "below the floor of 15 dB")
+
+
+# Noise budget and peak gain
+
+def test_peak_gain_frequency(tmp_path):
+    freq = np.linspace(0.5e9, 6e9, 551)
+    emf = np.full(len(freq), 2.0 + 0j)
+    out = 10 / (1 + 3j * (freq / 2.5e9 - 2.5e9 / freq))
+    write_wrdata(tmp_path / "ac.txt", "frequency", freq,
+                 {"v(emf)": emf, "v(rfin)": emf / 2, "v(out)": out})
+    values = figures(run("ac", str(tmp_path / "ac.txt"), "--rs", "50"))
+    assert values["peak_gain_ghz"] == pytest.approx(2.5)
+    assert values["gain_db"] < 20
+
+
+NOISE_TERMS = {
+    # device term: power at 2.44 GHz, in units of 1e-18 V^2/Hz
+    "onoise.m.xdut.xcore.xstage.x0.msky130_fd_pr__nfet_01v8": 2.5,
+    "onoise.m.xdut.xcore.xstage.x1.msky130_fd_pr__nfet_01v8": 1.5,
+    "onoise.m.xdut.xcore.xstage.x2.msky130_fd_pr__nfet_01v8": 1.0,
+    "onoise_r.xdut.xcore.xstage.x3.rbody": 1.5,
+    "onoise_r.xdut.xcore.xstage.x3.rhead": 0.5,
+    "onoise_r.xdut.xcore.xxfmr.rpri": 1.0,
+    "onoise_r.xdut.xcore.xstage.x6.rsky130_fd_pr__res_generic_po": 0.5,
+    "onoise.m.xdut.xcore.xbuffer.x0.msky130_fd_pr__nfet_01v8": 0.6,
+    "onoise.m.xdut.xcore.xbuffer.x1.msky130_fd_pr__nfet_01v8": 0.4,
+    "onoise.m.xdut.xcore.xstage.x4.msky130_fd_pr__nfet_01v8": 0.2,
+    "onoise.m.xdut.xcore.xbias.xmf.msky130_fd_pr__nfet_01v8_lvt": 0.3,
+}
+
+
+def write_noise_devices(path, terms, total=None):
+    """A summary as `wrdata all` writes it: the scale twice, then each term and its parts."""
+    freq = np.array([2.43e9, 2.44e9, 2.45e9])
+    vectors = {"inoise_spectrum": np.full(3, 1e-9)}
+    for name, power in terms.items():
+        amplitude = np.full(3, math.sqrt(power * 1e-18))
+        vectors[name] = amplitude
+        if name.startswith("onoise.m."):
+            vectors[name + ".id"] = amplitude
+        else:
+            vectors[name + "_thermal"] = amplitude
+    power = sum(terms.values()) if total is None else total
+    vectors["onoise_spectrum"] = np.full(3, math.sqrt(power * 1e-18))
+    write_wrdata(path, "frequency", freq, {"frequency": freq, **vectors})
+
+
+def test_noise_shares_of_renumbered_devices(tmp_path):
+    write_noise_devices(tmp_path / "devices.txt", NOISE_TERMS)
+    shares = measure.noise_shares(tmp_path / "devices.txt", CASES / "noise_cells.spice", 2.44e9)
+    assert shares == pytest.approx({
+        "share_m1_pct": 40, "share_m2_pct": 10, "share_rq_pct": 20, "share_rg_pct": 5,
+        "share_windings_pct": 10, "share_buffer_pct": 10, "share_rest_pct": 5})
+
+
+def test_noise_shares_need_the_terms_to_add_up(tmp_path):
+    write_noise_devices(tmp_path / "devices.txt", NOISE_TERMS, total=12)
+    with pytest.raises(MeasureError, match="add up to 1e-17 V\\^2/Hz, not the output noise 1.2e-17"):
+        measure.noise_shares(tmp_path / "devices.txt", CASES / "noise_cells.spice", 2.44e9)
+
+
+def test_noise_shares_need_each_stage_device(tmp_path):
+    text = (CASES / "noise_cells.spice").read_text().replace("X2 tank vcas d1", "X2 tank vcas d2")
+    (tmp_path / "cells.spice").write_text(text)
+    write_noise_devices(tmp_path / "devices.txt", NOISE_TERMS)
+    with pytest.raises(MeasureError, match="lna_stage has no device that reads as M2"):
+        measure.noise_shares(tmp_path / "devices.txt", tmp_path / "cells.spice", 2.44e9)
+    (tmp_path / "cells.spice").write_text(text.replace(".subckt lna_stage", ".subckt lna_other"))
+    with pytest.raises(MeasureError, match="0 definitions of lna_stage"):
+        measure.noise_shares(tmp_path / "devices.txt", tmp_path / "cells.spice", 2.44e9)
+
+
+def test_repeated_scale_must_equal_the_scale(tmp_path):
+    freq = np.array([1.0, 2.0])
+    write_wrdata(tmp_path / "devices.txt", "frequency", freq,
+                 {"frequency": np.array([1.0, 2.5]), "onoise_spectrum": np.ones(2)})
+    with pytest.raises(MeasureError, match="line 3: the second frequency column differs"):
+        measure.read_wrdata(tmp_path / "devices.txt", scale_again=True)
+    with pytest.raises(MeasureError, match="appears twice"):
+        measure.read_wrdata(tmp_path / "devices.txt")
+
+
+def test_noise_cli_shares_need_both_files(tmp_path):
+    write_noise_devices(tmp_path / "devices.txt", NOISE_TERMS)
+    assert_cli_error(run("noise", "--ac", "a.txt", "--noise", "n.txt", "--rs", "50",
+                         "--devices", str(tmp_path / "devices.txt")),
+                     "give --devices and --netlist together")

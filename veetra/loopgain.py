@@ -14,8 +14,9 @@ from veetra import measure
 CELL = "lna_bias"
 GATE = "x"
 SOURCE = "vb"
+DRAIN = "vdda"
 BREAK_NODE = "x_loop"
-INSTANCE = "xdut.xbias"
+INSTANCE = "xdut.xcore.xbias"
 
 SWEEP = "dec 20 1k 10g"
 NGSPICE_MINUTES = 10
@@ -167,7 +168,7 @@ def terminals(line):
 
 
 def insert_break(text):
-    """Move the follower's gate in lna_bias onto x_loop and add the break sources.
+    """Move the follower's gate in lna_bias, every finger of it, onto x_loop and add the break sources.
 
     Vbrk runs from x_loop (+) to x (-) and Ibrk injects into x. Both carry
     AC 0 here; the bench sets the magnitudes of each run.
@@ -189,20 +190,17 @@ def insert_break(text):
     if BREAK_NODE in nets:
         raise LoopGainError(f"{CELL} already has a net {BREAK_NODE}")
 
-    followers = []
-    for k in body:
-        nodes = terminals(lines[k])
-        if nodes and nodes[1].lower() == GATE and nodes[2].lower() == SOURCE:
-            followers.append(k)
-    if len(followers) != 1:
-        found = ", ".join(lines[k].split()[0] for k in followers) or "none"
-        raise LoopGainError(f"{CELL} must have exactly one device with gate {GATE} and source "
-                            f"{SOURCE}, found {found}")
+    # An extracted follower is one device a finger, some with drain and source swapped
+    followers = [k for k in body if (nodes := terminals(lines[k])) and nodes[1].lower() == GATE
+                 and {nodes[0].lower(), nodes[2].lower()} == {DRAIN, SOURCE}]
+    if not followers:
+        raise LoopGainError(f"{CELL} has no device with gate {GATE} between {DRAIN} and {SOURCE}, "
+                            f"found none")
 
-    follower = followers[0]
-    fields = lines[follower].split()
-    fields[2] = BREAK_NODE
-    lines[follower] = " ".join(fields)
+    for follower in followers:
+        fields = lines[follower].split()
+        fields[2] = BREAK_NODE
+        lines[follower] = " ".join(fields)
     lines[end:end] = [f"Vbrk {BREAK_NODE} {GATE} dc 0 ac 0", f"Ibrk 0 {GATE} dc 0 ac 0"]
     return "\n".join(lines) + "\n"
 

@@ -31,12 +31,13 @@ class MeasureError(Exception):
 
 # Reader
 
-def read_wrdata(path):
+def read_wrdata(path, scale_again=False):
     """Read a file written by wrdata with wr_singlescale and wr_vecnames.
 
     Returns {name: array} in file order, with the scale first. A complex
     vector takes two columns under one name (real, imaginary) and comes back
-    complex.
+    complex. With scale_again, a second column under the scale's name, which
+    `wrdata all` writes, is checked against the scale and dropped.
     """
     try:
         with open(path, encoding="ascii") as handle:
@@ -55,6 +56,13 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: line {header_line} has no vector names; "
                            f"write the file with wr_vecnames set")
     rows = numbered[1:]
+    if scale_again and len(names) > 1 and names[1] == names[0]:
+        for number, fields in rows:
+            if len(fields) > 1 and fields[1] != fields[0]:
+                raise MeasureError(f"{path}: line {number}: the second {names[0]} column "
+                                   f"differs from the scale")
+        names = names[:1] + names[2:]
+        rows = [(number, fields[:1] + fields[2:]) for number, fields in rows]
     if not rows:
         raise MeasureError(f"{path}: header but no data rows")
 
@@ -168,6 +176,131 @@ def noise_figure_db(onoise, h, rs, temperature=T0):
     """
     source = 4 * BOLTZMANN * temperature * rs * np.abs(nonzero(h, "transfer v_out/v_emf")) ** 2
     return 10 * np.log10(1 + np.abs(onoise) ** 2 / source)
+
+
+# Noise budget
+
+# Blocks of the added output noise, and the cell instances of lna_core that hold them
+NOISE_BLOCKS = ("m1", "m2", "rq", "rg", "windings", "buffer", "rest")
+STAGE = "xstage"
+BUFFER = "xbuffer"
+TRANSFORMER = "xxfmr"
+
+# Relative slack on the device terms adding up to the output noise
+NOISE_SUM_TOLERANCE = 1e-3
+
+
+def netlist_lines(path):
+    """Lines of a SPICE netlist with + continuations joined and comments dropped."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_body(lines, name, path):
+    starts = [k for k, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise MeasureError(f"{path}: {len(starts)} definitions of {name}, expected one")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            return body
+        body.append(line)
+    raise MeasureError(f"{path}: {name} has no .ends")
+
+
+def device_nets(line):
+    """Name, nets and model of a kit device line, or None for any other line."""
+    fields = line.split()
+    models = [k for k, field in enumerate(fields) if field.lower().startswith("sky130_fd_pr__")]
+    if not fields[0].lower().startswith("x") or not models:
+        return None
+    return fields[0].lower(), [net.lower() for net in fields[1:models[0]]], fields[models[0]].lower()
+
+
+def stage_roles(path):
+    """Block of each device of lna_stage, by its nets.
+
+    M1 runs between d1 and src, M2 between d1 and tank, Rq between tank and
+    vdda, and Rg between vg and M1's gates. This holds for the schematic and for
+    the extracted netlist, whose devices are renumbered and may have drain and
+    source swapped, but keep the net names.
+    """
+    roles = {}
+    for line in subckt_body(netlist_lines(path), "lna_stage", path):
+        device = device_nets(line)
+        if device is None:
+            continue
+        name, nets, model = device
+        if "fet" in model and len(nets) == 4:
+            sides = {nets[0], nets[2]}
+            if sides == {"d1", "src"}:
+                roles[name] = "m1"
+            elif sides == {"d1", "tank"}:
+                roles[name] = "m2"
+        elif "res" in model and set(nets[:2]) == {"tank", "vdda"}:
+            roles[name] = "rq"
+        elif "res" in model and "vg" in nets[:2] and "src" not in nets[:2]:
+            roles[name] = "rg"
+    for role in ("m1", "m2", "rq", "rg"):
+        if role not in roles.values():
+            raise MeasureError(f"{path}: lna_stage has no device that reads as {role.upper()}")
+    return roles
+
+
+def device_terms(names):
+    """Names of the per-device totals in a noise summary, without their sub-terms."""
+    candidates = [name for name in names
+                  if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"
+                  and not name.endswith(("_1overf", "_thermal"))]
+    prefixes = set(candidates)
+    return [name for name in candidates
+            if not any(name[:k] in prefixes for k in range(len(name)) if name[k] == ".")]
+
+
+def block_of(term, roles):
+    path = term.split(".", 1)[1].split(".") if term.startswith("onoise.") else term.split(".")[1:]
+    for k, segment in enumerate(path[:-1]):
+        if segment == TRANSFORMER:
+            return "windings"
+        if segment == BUFFER:
+            return "buffer"
+        if segment == STAGE:
+            return roles.get(path[k + 1], "rest")
+    return "rest"
+
+
+def noise_shares(devices_path, netlist_path, freq):
+    """Share of each block in the added output noise power at freq, in percent."""
+    data = read_wrdata(devices_path, scale_again=True)
+    scale = scale_of(data, devices_path, "frequency")
+    total = value_at(scale, vector(data, devices_path, "onoise_spectrum",
+                                   complex_values=False) ** 2, freq)
+    if total <= 0:
+        raise MeasureError(f"{devices_path}: no output noise at {freq:g}")
+    terms = device_terms(data)
+    if not terms:
+        raise MeasureError(f"{devices_path}: no device noise terms; run noise with a summary")
+
+    roles = stage_roles(netlist_path)
+    power = dict.fromkeys(NOISE_BLOCKS, 0.0)
+    for term in terms:
+        values = vector(data, devices_path, term, complex_values=False)
+        power[block_of(term, roles)] += value_at(scale, values ** 2, freq)
+    if abs(sum(power.values()) - total) > NOISE_SUM_TOLERANCE * total:
+        raise MeasureError(f"{devices_path}: the device terms add up to {sum(power.values()):.4g} "
+                           f"V^2/Hz, not the output noise {total:.4g}")
+    return {f"share_{block}_pct": 100 * power[block] / total for block in NOISE_BLOCKS}
 
 
 # Picking from a sweep
@@ -340,14 +473,16 @@ def ac_figures(path, rs, freq, band, rin_band):
     out = vector(data, path, "v(out)", complex_values=True)
     s11_db = db20(s11(rfin, emf))
     resistance = input_impedance(rfin, emf, rs).real
+    gain = gain_db(out, emf)
     return {
-        "gain_db": value_at(scale, gain_db(out, emf), freq),
+        "gain_db": value_at(scale, gain, freq),
+        "peak_gain_ghz": float(scale[np.argmax(gain)]) / 1e9,
         "s11_db": band_max(scale, s11_db, *band)[0],
         "rin_min_ohm": band_min(scale, resistance, *rin_band)[0],
     }
 
 
-def noise_figures(ac_path, noise_path, rs, freq):
+def noise_figures(ac_path, noise_path, rs, freq, devices_path=None, netlist_path=None):
     ac = read_wrdata(ac_path)
     scale = scale_of(ac, ac_path, "frequency")
     emf = vector(ac, ac_path, "v(emf)", complex_values=True)
@@ -358,7 +493,10 @@ def noise_figures(ac_path, noise_path, rs, freq):
     noise_scale = scale_of(noise, noise_path, "frequency")
     onoise = value_at(noise_scale, vector(noise, noise_path, "onoise_spectrum",
                                           complex_values=False), freq)
-    return {"nf_db": float(noise_figure_db(onoise, h, rs))}
+    result = {"nf_db": float(noise_figure_db(onoise, h, rs))}
+    if devices_path is not None:
+        result.update(noise_shares(devices_path, netlist_path, freq))
+    return result
 
 
 def stability_figures(port1_path, port2_path, z0, band):
@@ -423,6 +561,10 @@ def parser():
     noise.add_argument("--noise", required=True, metavar="FILE", help="onoise_spectrum")
     noise.add_argument("--rs", type=positive, required=True, metavar="OHM")
     noise.add_argument("--freq", type=positive, default=2.44e9, metavar="HZ")
+    noise.add_argument("--devices", metavar="FILE",
+                       help="noise summary with each device's term, for the blocks' shares")
+    noise.add_argument("--netlist", metavar="FILE",
+                       help="the cells' netlist, which tells M1, M2 and Rq apart")
 
     stability = benches.add_parser("stability", help="Rollett K and |delta| from two AC runs")
     stability.add_argument("--port1", required=True, metavar="FILE",
@@ -451,7 +593,9 @@ def figures(args):
     if args.bench == "ac":
         return ac_figures(args.file, args.rs, args.freq, args.band, args.rin_band)
     if args.bench == "noise":
-        return noise_figures(args.ac, args.noise, args.rs, args.freq)
+        if (args.devices is None) != (args.netlist is None):
+            raise MeasureError("give --devices and --netlist together")
+        return noise_figures(args.ac, args.noise, args.rs, args.freq, args.devices, args.netlist)
     if args.bench == "stability":
         return stability_figures(args.port1, args.port2, args.z0, args.band)
     return wake_figures(args.file, args.tone, args.available, args.threshold,

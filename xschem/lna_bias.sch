@@ -22,8 +22,6 @@ T {Follower load, a few uA. Its current
 need not match anything.} 560 280 0 0 0.25 0.25 {}
 T {Gate line filter, about 40 kohm.
 About 280 ns with the 7 pF gate node.} 900 -20 0 0 0.25 0.25 {}
-T {wire load} 490 -240 0 0 0.25 0.25 {layer=8}
-T {wire load} 1010 200 0 0 0.25 0.25 {layer=8}
 T {Buffer bias. M9 is one M1 finger
 over two Rd1r, so it copies half of
 iref into the 2:1 pfet mirror, then
@@ -66,10 +64,6 @@ N 620 200 650 200 {lab=vssa}
 N 960 -70 960 -50 {lab=vb}
 N 960 -150 960 -130 {lab=vg}
 N 920 -100 940 -100 {lab=vssa}
-N 440 -310 440 -290 {lab=x}
-N 440 -230 440 -210 {lab=vssa}
-N 960 130 960 150 {lab=vb}
-N 960 210 960 230 {lab=vssa}
 N 1320 -230 1320 -210 {lab=p}
 N 1260 -260 1280 -260 {lab=p}
 N 1320 -310 1320 -290 {lab=vdda}
@@ -246,20 +240,6 @@ mult=1}
 C {devices/lab_pin.sym} 960 -50 0 1 {name=l29 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 960 -150 0 1 {name=l30 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 920 -100 0 0 {name=l31 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 440 -260 0 0 {name=Cw_x
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 440 -310 0 1 {name=l32 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 440 -210 0 1 {name=l33 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 960 180 0 0 {name=Cw_vb
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 960 130 0 1 {name=l34 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 960 230 0 1 {name=l35 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -260 0 0 {name=M7
 W=8
 L=0.5

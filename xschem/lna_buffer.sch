@@ -6,13 +6,12 @@ S {}
 E {}
 T {Veetra LNA output buffer} -480 -340 0 0 0.5 0.5 {}
 T {Follower into the 200 fF mixer input.
-gm about 15 mS at 1.0 mA puts the
-output pole near 12 GHz.} 160 -120 0 0 0.25 0.25 {}
+gm about 15 mS at 1.0 mA gives about
+7 GHz of bandwidth into that load.} 160 -120 0 0 0.25 0.25 {}
 T {Current sink, 96 fingers of 1.72 um at
 L 1 like M4r. Long and at low gm/Id, so
 its noise stays small; L 1 holds its
 current within budget at ff_hot.} 160 140 0 0 0.25 0.25 {}
-T {wire load} 210 50 0 0 0.25 0.25 {layer=8}
 N 20 -150 20 -130 {lab=vdda}
 N -40 -100 -20 -100 {lab=tank}
 N 20 -70 20 -50 {lab=out}
@@ -21,8 +20,6 @@ N 20 110 20 130 {lab=out}
 N -40 160 -20 160 {lab=vbs}
 N 20 190 20 210 {lab=vssa}
 N 20 160 50 160 {lab=vssa}
-N 160 -20 160 0 {lab=out}
-N 160 60 160 80 {lab=vssa}
 C {devices/ipin.sym} -420 -120 0 0 {name=p1 lab=tank sim_pinnumber=1}
 C {devices/opin.sym} -440 -80 0 0 {name=p2 lab=out sim_pinnumber=2}
 C {devices/ipin.sym} -420 -40 0 0 {name=p3 lab=vbs sim_pinnumber=3}
@@ -62,10 +59,3 @@ C {devices/lab_pin.sym} 20 110 0 1 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -40 160 0 0 {name=l6 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l7 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 50 160 0 1 {name=l8 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 160 30 0 0 {name=Cw_out
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 160 -20 0 1 {name=l9 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 160 80 0 1 {name=l10 sig_type=std_logic lab=vssa}

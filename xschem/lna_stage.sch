@@ -10,25 +10,22 @@ Its reactance adds to the input loop, so
 it is large. Bottom plate on rfin: the
 plate's substrate capacitance loads the
 50 ohm side, not the gate.} -200 180 0 0 0.25 0.25 {}
-T {wire load} 110 120 0 0 0.25 0.25 {layer=8}
-T {Gate-source MIM, 0.26 pF. With Cgs it
+T {Gate-source MIM, 0.29 pF. With Cgs it
 sets C_in, which centres the match
 between ss_cold and ff_hot.} 170 380 0 0 0.25 0.25 {}
 T {Input device, 120 fingers of 5 um.
 gm about 45 mS at 2.6 mA. The
 replica M1r in lna_bias is two fingers.} 380 180 0 0 0.25 0.25 {}
-T {wire load} 610 320 0 0 0.25 0.25 {layer=8}
 T {Cascode, 30 fingers of 5 um at the
 density of M2r. Half the first cut's
-width: less capacitance at d1, so less
-of its noise reaches the output.} 500 -120 0 0 0.25 0.25 {}
-T {Tank trim, 0.12 pF of about 0.85 pF.
+width, which leaves Ct a real share
+of the tank capacitance.} 500 -120 0 0 0.25 0.25 {}
+T {Tank trim, 0.13 pF of about 0.85 pF.
 The transformer, M2 drain, M3 gate and
 wiring make up the rest.} 680 -240 0 0 0.25 0.25 {}
 T {De-Q resistor across the tank.
-Holds QL at about 3.1, so k*QL = 0.93
+Holds QL at about 3.5, so k*QL = 0.88
 stays under n/0.6 = 0.97.} 1000 -240 0 0 0.25 0.25 {}
-T {wire load} 1370 -300 0 0 0.25 0.25 {layer=8}
 T {en receiver on vdda} -140 880 0 0 0.25 0.25 {}
 T {Cascode gate driver. vcas is at vdda
 when on, at ground in power-down. Mcp
@@ -36,16 +33,12 @@ is HVT: it leaks less at ff_hot.} 210 880 0 0 0.25 0.25 {}
 T {vcas decoupling, four 22.5 um units, 4 pF} 520 780 0 0 0.25 0.25 {}
 N -150 50 -150 70 {lab=vg}
 N -150 130 -150 150 {lab=rfin}
-N 60 50 60 70 {lab=vg}
-N 60 130 60 150 {lab=vssa}
 N 250 250 250 270 {lab=vg}
 N 250 330 250 350 {lab=src}
 N 420 50 420 70 {lab=d1}
-N 360 100 380 100 {lab=vg}
+N 360 100 380 100 {lab=g1}
 N 420 130 420 150 {lab=src}
 N 420 100 450 100 {lab=vssa}
-N 560 250 560 270 {lab=src}
-N 560 330 560 350 {lab=vssa}
 N 420 -190 420 -170 {lab=tank}
 N 360 -140 380 -140 {lab=vcas}
 N 420 -110 420 -90 {lab=d1}
@@ -55,8 +48,6 @@ N 720 -370 720 -350 {lab=vdda}
 N 1060 -290 1060 -270 {lab=tank}
 N 1060 -370 1060 -350 {lab=vdda}
 N 1020 -320 1040 -320 {lab=vssa}
-N 1320 -370 1320 -350 {lab=tank}
-N 1320 -290 1320 -270 {lab=vssa}
 N -80 650 -80 670 {lab=enb}
 N -140 620 -120 620 {lab=en}
 N -80 570 -80 590 {lab=vdda}
@@ -86,14 +77,7 @@ C {devices/iopin.sym} -440 80 0 0 {name=p8 lab=vssa sim_pinnumber=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 100 0 0 {name=Cc model=cap_mim_m3_1 W=28.5 L=28.5 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} -150 50 0 1 {name=l1 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -150 150 0 1 {name=l2 sig_type=std_logic lab=rfin}
-C {devices/capa.sym} 60 100 0 0 {name=Cw_vg
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 60 50 0 1 {name=l3 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 60 150 0 1 {name=l4 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=Cex model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=Cex model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 250 0 1 {name=l5 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 250 350 0 1 {name=l6 sig_type=std_logic lab=src}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M1
@@ -110,16 +94,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l7 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 360 100 0 0 {name=l8 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 360 100 0 0 {name=l8 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 420 150 0 1 {name=l9 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 450 100 0 1 {name=l10 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 560 300 0 0 {name=Cw_src
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 560 250 0 1 {name=l11 sig_type=std_logic lab=src}
-C {devices/lab_pin.sym} 560 350 0 1 {name=l12 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=M2
 W=150
 L=0.15
@@ -137,25 +114,18 @@ C {devices/lab_pin.sym} 420 -190 0 1 {name=l13 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 360 -140 0 0 {name=l14 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l15 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 450 -140 0 1 {name=l16 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -320 2 0 {name=Ct model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -320 2 0 {name=Ct model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l17 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l18 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/res_high_po.sym} 1060 -320 0 0 {name=Rq
 W=5.73
-L=6.1
+L=8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1060 -270 0 1 {name=l19 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 1060 -370 0 1 {name=l20 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1020 -320 0 0 {name=l21 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 1320 -320 0 0 {name=Cw_tank
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1320 -370 0 1 {name=l22 sig_type=std_logic lab=tank}
-C {devices/lab_pin.sym} 1320 -270 0 1 {name=l23 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} -100 620 0 0 {name=Mi1p
 W=1
 L=0.15
@@ -227,3 +197,15 @@ C {devices/lab_pin.sym} 300 800 0 1 {name=l39 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 710 0 0 {name=Ccas model=cap_mim_m3_1 W=22.5 L=22.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 560 660 0 1 {name=l40 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 560 760 0 1 {name=l41 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/res_generic_po.sym} 250 100 0 0 {name=Rg
+W=13.25
+L=1.65
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 250 70 0 1 {name=l90 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 250 130 0 1 {name=l91 sig_type=std_logic lab=g1}
+T {Gate resistor, 6 ohm. Without it the
+extracted fingers of M1 show negative
+input resistance near 8 GHz at ss_cold,
+above the source node's resonance.} 100 140 0 0 0.25 0.25 {}

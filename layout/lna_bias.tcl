@@ -1,0 +1,399 @@
+# lna_bias layout: reference switch, replica stack, follower, gate-line RC and buffer bias
+
+cellname create lna_bias
+load lna_bias
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# Sizes
+set unit_w 5
+set unit_l 0.15
+set unit_pitch 2.21
+set rd_w 2
+set rd_l 6.4
+set mirror_w 4
+set mirror_l 0.5
+set mirror_pitch 1.6
+set m4_w 1.72
+set m4_l 1
+set replica_cascode_w 2.5
+set follower_w 10
+set follower_l 0.5
+set follower_nf 8
+set switch_w 6
+set switch_nf 4
+set rf_segment_l 20
+set cbs_size 30
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Kit device whose guard ring (or, without one, whose outline) has its lower
+# left corner at x y
+proc device {name x y type args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$type $name {*}$args
+}
+
+# Tap ring through the contact centres x1 y1 x2 y2. The contacts stop 0.25 um
+# short of the corners, where the tap could not enclose them.
+proc ring {tap contact x1 y1 x2 y2} {
+    foreach layer [list $tap locali] {
+        rect $layer [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
+        rect $layer [expr {$x1 - 0.085}] [expr {$y2 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        rect $layer [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y2 + 0.085}]
+        rect $layer [expr {$x2 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    }
+    foreach y [list $y1 $y2] {
+        rect $contact [expr {$x1 + 0.25}] [expr {$y - 0.085}] [expr {$x2 - 0.25}] [expr {$y + 0.085}]
+    }
+    foreach x [list $x1 $x2] {
+        rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.25}] [expr {$x + 0.085}] [expr {$y2 - 0.25}]
+    }
+}
+
+# First metal strapped onto a horizontal stretch of ring
+proc strap {x1 x2 y} {
+    rect mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.115}] [expr {$x2 + 0.06}] [expr {$y + 0.115}]
+}
+
+# Floorplan: the vssa ring line at y = 0 and the vdda ring line at y = $top.
+# From the left: Cbs, the Rf and Rbs segments, a row of small NMOS under a row
+# of PMOS with the routing channel between them, and on the right the Rd
+# block under the M1r/M9 row under Mf, all three centred on x = $mid. The
+# height is that of this right-hand stack with 0.46 um between its rings.
+set top 30.27
+set res_x 32.9
+set row_x 36.5
+set rd_x 53.67
+set mid [expr {$rd_x + 5.985}]
+set width 65.74
+
+# Channel tracks on metal2
+set bsd_y 5.0
+set vbs_y 6.0
+set en_y 7.0
+set enb_y 8.0
+set vg_y 9.0
+set s1r_y 13.3
+set p_y 14.5
+set d1r_y 15.7
+set vb_y 18.09
+set x_y 19.52
+
+# Rails
+rect metal1 0 -0.585 $width 0.115
+rect metal1 $row_x [expr {$top - 0.115}] $width [expr {$top + 0.585}]
+
+# Cbs, bottom plate on the vssa rail through two via stacks clear of the cap
+device Cbs 0 -0.6 sky130_fd_pr__cap_mim_m3_1 w $cbs_size l $cbs_size
+foreach x {30.75 31.35} {
+    via $x -0.25
+    via2 $x -0.25
+}
+
+# Top plate: metal4 lead up to a metal3 island 1.34 um clear of the cap, then
+# down to metal2
+rect metal4 28.9 29.0 30.0 31.8
+rect metal3 28.3 31.0 29.8 31.65
+rect via3 29.29 31.165 29.61 31.485
+via2 28.6 31.325
+
+# Rf as two segments in series and Rbs as the third, each L 20
+device Rseg $res_x 0 sky130_fd_pr__res_high_po_0p35 l $rf_segment_l nx 3 guard 1 viagb 100
+set g0 [expr {$res_x + 0.74}]
+set g1 [expr {$g0 + 0.83}]
+set g2 [expr {$g1 + 0.83}]
+rect metal1 [expr {$g0 - 0.125}] 0.595 [expr {$g1 + 0.125}] 2.7
+
+# Segment ends down to their tracks, over the resistor bodies
+wire metal1 $g0 23.0 $g0 $vb_y 0.25
+wire metal1 $g1 23.0 $g1 $vg_y 0.25
+wire metal1 $g2 23.0 $g2 $vbs_y 0.25
+wire metal1 $g2 2.0 $g2 $bsd_y 0.25
+via $g0 $vb_y
+via $g1 $vg_y
+via $g2 $vbs_y
+via $g2 $bsd_y
+
+# vbs up to the top plate
+via $g2 24.2
+wire metal2 $g2 24.2 $g2 31.325 0.32
+wire metal2 28.6 31.325 $g2 31.325 0.32
+
+# NMOS row: gate contact on top, source stripe (left) onto the vssa rail
+set nmos {sky130_fd_pr__nfet_01v8 nf 1 guard 1 botc 0 viagb 100}
+set x $row_x
+foreach {name w l} [list Mi1n 0.5 0.15 Mpx 0.5 0.15 Mpb 1 0.15 Mpg 1 0.15 Mps 1 0.15 \
+        Mfl 1 0.15 M4r $m4_w $m4_l M2r $replica_cascode_w 0.15] {
+    device $name $x 0 {*}$nmos w $w l $l
+    set half [expr {$l / 2.0 + 0.715}]
+    set c($name) [expr {$x + $half}]
+    set s($name) [expr {$l / 2.0 + 0.145}]
+    set gate($name) [expr {$w + 0.75}]
+    set mid_diff($name) [expr {0.475 + $w / 2.0}]
+    if {$name ne "M2r"} {
+        set left [expr {$c($name) - $s($name)}]
+        rect metal1 [expr {$left - 0.115}] 0 [expr {$left + 0.115}] 0.5
+    }
+    set x [expr {$x + 2 * $half + 0.46}]
+}
+
+# Drain stripe (right) up a column 0.65 um right of the gate
+proc drain_up {name y2} {
+    global c s mid_diff
+    set x [expr {$c($name) + $s($name)}]
+    set column [expr {$c($name) + 0.65}]
+    via $x $mid_diff($name)
+    wire metal2 $x $mid_diff($name) $column $mid_diff($name) 0.32
+    via $column $mid_diff($name)
+    wire metal1 $column $mid_diff($name) $column $y2
+    via $column $y2
+}
+
+proc gate_up {name y2} {
+    global c gate
+    wire metal1 $c($name) $gate($name) $c($name) $y2 0.17
+    via $c($name) $y2
+}
+
+gate_up Mi1n $en_y
+drain_up Mi1n $enb_y
+foreach {name drain_y} [list Mpx $x_y Mpb $vb_y Mpg $vg_y Mps $vbs_y] {
+    gate_up $name $enb_y
+    drain_up $name $drain_y
+}
+
+# Diodes Mfl and M4r: drain stripe joined to the gate contact
+foreach {name y2} [list Mfl $vb_y M4r $bsd_y] {
+    set right [expr {$c($name) + $s($name)}]
+    set pad [expr {$gate($name) - 0.115}]
+    rect metal1 [expr {$right - 0.115}] [expr {$pad - 0.26}] [expr {$right + 0.115}] [expr {$pad + 0.23}]
+    rect metal1 [expr {$c($name) - $s($name) + 0.23}] $pad [expr {$right + 0.115}] [expr {$pad + 0.23}]
+    gate_up $name $y2
+}
+
+# M2r: x on the left stripe, d1r on the right, vcas on the gate
+set column [expr {$c(M2r) - 0.65}]
+via [expr {$c(M2r) - 0.22}] 1.2
+wire metal2 [expr {$c(M2r) - 0.22}] 1.2 $column 1.2 0.32
+via $column 1.2
+wire metal1 $column 1.2 $column $x_y
+via $column $x_y
+set column [expr {$c(M2r) + 0.65}]
+via [expr {$c(M2r) + 0.22}] 2.2
+wire metal2 [expr {$c(M2r) + 0.22}] 2.2 $column 2.2 0.32
+via $column 2.2
+wire metal1 $column 2.2 $column $d1r_y
+via $column $d1r_y
+wire metal1 $c(M2r) $gate(M2r) $c(M2r) 4.5 0.17
+
+# PMOS row: gate contact below, source stripe (left) onto the vdda rail.
+# Its pins come down to the channel on metal3, so they cross the NMOS
+# columns freely.
+set pmos {sky130_fd_pr__pfet_01v8 nf 1 guard 1 topc 0 viagt 100}
+set pmos_x(Mi1p) 37.4
+set pmos_x(Mpp) 39.44
+foreach {name w gate_y drain_y} [list Mi1p 1 $en_y $enb_y Mpp 0.5 $en_y $p_y] {
+    set y [expr {$top - $w - 1.31}]
+    device $name $pmos_x($name) $y {*}$pmos w $w l 0.15
+    set centre [expr {$pmos_x($name) + 0.79}]
+    set pmos_centre($name) $centre
+    set stripe_top [expr {$y + 0.835 + $w}]
+    rect metal1 [expr {$centre - 0.335}] [expr {$stripe_top - 0.1}] [expr {$centre - 0.105}] $top
+    set pad_y [expr {$y + 0.515}]
+    via $centre $pad_y
+    via2 $centre $pad_y
+    wire metal3 $centre $pad_y $centre $gate_y 0.34
+    via2 $centre $gate_y
+    set drain_y0 [expr {$y + 0.835 + $w / 2.0}]
+    set column [expr {$centre + 0.75}]
+    set drain_column($name) $column
+    via [expr {$centre + 0.22}] $drain_y0
+    wire metal2 [expr {$centre + 0.22}] $drain_y0 $column $drain_y0 0.32
+    via2 $column $drain_y0
+    wire metal3 $column $drain_y0 $column $drain_y 0.34
+    via2 $column $drain_y
+}
+
+# Msw: gates contacted on both sides in turn, the two gate bars tied by metal3.
+# Stripes 0, 2 and 4 carry iref, 1 and 3 carry x.
+set sx 41.48
+set sy [expr {$top - 7.66}]
+device Msw $sx $sy sky130_fd_pr__pfet_01v8_hvt w $switch_w l 0.15 nf $switch_nf guard 1 viagt 100
+rect metal1 [expr {$sx + 0.665}] [expr {$sy + 0.395}] [expr {$sx + 1.915}] [expr {$sy + 0.625}]
+rect metal1 [expr {$sx + 1.145}] [expr {$sy + 7.035}] [expr {$sx + 2.395}] [expr {$sy + 7.265}]
+set enb_x [expr {$sx + 1.53}]
+foreach y [list [expr {$sy + 0.51}] [expr {$sy + 7.15}]] {
+    via $enb_x $y
+    via2 $enb_x $y
+}
+wire metal3 $enb_x [expr {$sy + 7.15}] $enb_x $enb_y 0.34
+via2 $enb_x $enb_y
+set iref_y [expr {$sy + 5.8}]
+set x_bar_y [expr {$sy + 1.8}]
+foreach k {0 2 4} {
+    via [expr {$sx + 0.57 + 0.48 * $k}] $iref_y
+}
+foreach k {1 3} {
+    via [expr {$sx + 0.57 + 0.48 * $k}] $x_bar_y
+}
+wire metal2 [expr {$sx + 0.57}] $iref_y [expr {$sx + 2.49}] $iref_y 0.32
+set x_drop [expr {$sx + 2.33}]
+wire metal2 [expr {$sx + 1.05}] $x_bar_y $x_drop $x_bar_y 0.32
+via2 $x_drop $x_bar_y
+wire metal3 $x_drop $x_bar_y $x_drop $x_y 0.34
+via2 $x_drop $x_y
+
+# M7 and M8: three 4 um fingers in one n-tap ring, M8 between the halves of M7
+set m7_x0 45.965
+set m7_y [expr {$top - 4.975}]
+set pmos_unit {sky130_fd_pr__pfet_01v8 nf 1 guard 0 topc 0}
+foreach {name k} {M7a 0 M8 1 M7b 2} {
+    set fx($k) [expr {$m7_x0 + $k * $mirror_pitch}]
+    device $name [expr {$fx($k) - 0.72}] $m7_y {*}$pmos_unit w $mirror_w l $mirror_l
+}
+ring nsubdiff nsubdiffcont [expr {$fx(0) - 0.965}] [expr {$m7_y - 0.335}] [expr {$fx(2) + 0.965}] $top
+strap [expr {$fx(0) - 0.7}] [expr {$fx(2) + 0.7}] $top
+rect nwell [expr {$fx(0) - 1.23}] [expr {$m7_y - 0.6}] [expr {$fx(2) + 1.23}] [expr {$top + 0.265}]
+
+# Sources onto the rail
+foreach x [list [expr {$fx(0) - 0.395}] [expr {$fx(1) + 0.395}] [expr {$fx(2) + 0.395}]] {
+    rect metal1 [expr {$x - 0.115}] [expr {$m7_y + 4.4}] [expr {$x + 0.115}] $top
+}
+
+# Gate bar p, with the M7 drains joined to it
+set bar_y1 [expr {$m7_y + 0.065}]
+set bar_y2 [expr {$m7_y + 0.295}]
+rect metal1 [expr {$fx(0) - 0.23}] $bar_y1 [expr {$fx(2) + 0.23}] $bar_y2
+rect metal1 [expr {$fx(0) + 0.28}] $bar_y1 [expr {$fx(0) + 0.51}] [expr {$m7_y + 0.6}]
+rect metal1 [expr {$fx(2) - 0.51}] $bar_y1 [expr {$fx(2) - 0.28}] [expr {$m7_y + 0.6}]
+set p_x [expr {$fx(1) + 0.8}]
+via $p_x [expr {$m7_y + 0.18}]
+via2 $p_x [expr {$m7_y + 0.18}]
+wire metal3 $p_x [expr {$m7_y + 0.18}] $p_x $p_y 0.34
+via2 $p_x $p_y
+
+# M8 drain bsd
+set bsd_x [expr {$fx(1) - 0.395}]
+via $bsd_x [expr {$m7_y + 2.5}]
+via2 $bsd_x [expr {$m7_y + 2.5}]
+wire metal3 $bsd_x [expr {$m7_y + 2.5}] $bsd_x $bsd_y 0.34
+via2 $bsd_x $bsd_y
+
+# Rd block: dummy, Rd9a, Rd1r, Rd9b, dummy
+device Rd $rd_x 0 sky130_fd_pr__res_generic_po w $rd_w l $rd_l nx 5 guard 1 viagb 100
+for {set i 0} {$i < 5} {incr i} {
+    set r($i) [expr {$mid + ($i - 2) * $unit_pitch}]
+}
+foreach i {0 2 4} {
+    rect metal1 [expr {$r($i) - 0.3}] 0 [expr {$r($i) + 0.3}] 0.7
+}
+
+# Each dummy is shorted end to end over its body and Rd9b's top joins the
+# second one, so netgen drops both dummies
+rect metal1 [expr {$r(0) - 0.95}] 2.6 [expr {$r(0) - 0.65}] 9.2
+rect metal1 [expr {$r(4) + 0.65}] 2.6 [expr {$r(4) + 0.95}] 9.2
+rect metal1 $r(3) 10.0 $r(4) 10.5
+
+# m9 between Rd9a and Rd9b
+via $r(1) 1.6
+via $r(3) 1.6
+wire metal2 $r(1) 1.6 $r(3) 1.6 0.32
+
+# M1r/M9 row: dummy, M1r, M9, M1r, dummy, each one M1 finger, over the Rd block
+set row_y 12.635
+set nmos_unit {sky130_fd_pr__nfet_01v8 nf 1 guard 0 botc 0}
+foreach {name i} {Mdummy1 0 M1ra 1 M9 2 M1rb 3 Mdummy2 4} {
+    set f($i) $r($i)
+    device $name [expr {$f($i) - 0.365}] $row_y {*}$nmos_unit w $unit_w l $unit_l
+}
+set diff_y1 [expr {$row_y + 0.13}]
+set diff_y2 [expr {$diff_y1 + $unit_w}]
+set ring_y1 [expr {$diff_y1 - 0.475}]
+set ring_y2 [expr {$diff_y2 + 0.785}]
+ring psubdiff psubdiffcont [expr {$f(0) - 0.79}] $ring_y1 [expr {$f(4) + 0.79}] $ring_y2
+set pad_y1 [expr {$diff_y2 + 0.16}]
+set pad_y2 [expr {$diff_y2 + 0.39}]
+
+# Dummies: gate and both stripes tied down to the ring, so netgen drops them
+foreach i {0 4} {
+    rect metal1 [expr {$f($i) - 0.335}] [expr {$diff_y2 - 0.065}] [expr {$f($i) + 0.335}] $pad_y2
+    foreach side {-0.22 0.22} {
+        set x [expr {$f($i) + $side}]
+        rect metal1 [expr {$x - 0.115}] [expr {$ring_y1 - 0.09}] [expr {$x + 0.115}] [expr {$diff_y1 + 0.035}]
+    }
+    strap [expr {$f($i) - 0.45}] [expr {$f($i) + 0.45}] $ring_y1
+}
+
+# Gate bar vb, tied up to the follower's sources
+rect metal1 [expr {$f(1) - 0.145}] $pad_y1 [expr {$f(3) + 0.145}] $pad_y2
+via $mid $vb_y
+wire metal2 $g0 $vb_y $mid $vb_y 0.32
+
+# M1r: s1r on the outer stripes, d1r on the inner ones
+via [expr {$f(1) - 0.22}] $s1r_y
+via [expr {$f(3) + 0.22}] $s1r_y
+wire metal2 [expr {$f(1) - 0.22}] $s1r_y [expr {$f(3) + 0.22}] $s1r_y 0.32
+set s1r_x [expr {$f(2) + 0.7}]
+wire metal2 $s1r_x $s1r_y $s1r_x 10.4 0.26
+via $s1r_x 10.4
+via [expr {$f(1) + 0.22}] $d1r_y
+via [expr {$f(3) - 0.22}] $d1r_y
+wire metal2 [expr {$c(M2r) + 0.65}] $d1r_y [expr {$f(3) - 0.22}] $d1r_y 0.32
+
+# M9: s9 down its left stripe to the top of Rd9a, p from its right stripe
+set s9_x [expr {$f(2) - 0.22}]
+rect metal1 [expr {$s9_x - 0.115}] 11.945 [expr {$s9_x + 0.115}] [expr {$diff_y1 + 0.035}]
+rect metal1 [expr {$r(1) - 0.115}] 11.945 [expr {$s9_x + 0.115}] 12.175
+rect metal1 [expr {$r(1) - 0.115}] 11.0 [expr {$r(1) + 0.115}] 12.175
+via [expr {$f(2) + 0.22}] $p_y
+wire metal2 $drain_column(Mpp) $p_y [expr {$f(2) + 0.22}] $p_y 0.32
+
+# Mf: gate contacts below, drains (odd stripes) up to the rail, sources
+# (even stripes) on a metal2 bar
+set mf_x [expr {$mid - 3.73}]
+set mf_y [expr {$ring_y2 + 0.46}]
+device Mf $mf_x $mf_y sky130_fd_pr__nfet_01v8_lvt w $follower_w l $follower_l nf $follower_nf guard 1 topc 0
+set source_y [expr {$mf_y + 1.5}]
+for {set k 0} {$k <= $follower_nf} {incr k} {
+    set x [expr {$mf_x + 0.57 + 0.79 * $k}]
+    if {$k % 2} {
+        rect metal1 [expr {$x - 0.115}] [expr {$mf_y + 10.7}] [expr {$x + 0.115}] $top
+    } else {
+        via $x $source_y
+    }
+}
+wire metal2 [expr {$mf_x + 0.57}] $source_y [expr {$mf_x + 0.57 + 0.79 * $follower_nf}] $source_y 0.32
+wire metal2 $mid $vb_y $mid $source_y 0.26
+
+# Gate bar x, out past the ring to the channel
+set x_end 55.0
+rect metal1 [expr {$x_end - 0.13}] [expr {$mf_y + 0.395}] [expr {$mf_x + 6.725}] [expr {$mf_y + 0.625}]
+via $x_end $x_y
+
+# Channel tracks
+wire metal2 $g2 $bsd_y $c(M4r) $bsd_y 0.32
+wire metal2 $g2 $vbs_y [expr {$c(Mps) + 0.65}] $vbs_y 0.32
+wire metal2 $c(Mi1n) $en_y $pmos_centre(Mpp) $en_y 0.32
+wire metal2 [expr {$c(Mi1n) + 0.65}] $enb_y $c(Mps) $enb_y 0.32
+wire metal2 $g1 $vg_y [expr {$c(Mpg) + 0.65}] $vg_y 0.32
+wire metal2 [expr {$c(Mpx) + 0.65}] $x_y $x_end $x_y 0.32
+
+# Ports in the schematic's order
+pin iref metal2 [expr {$sx + 0.9}] [expr {$iref_y - 0.1}] [expr {$sx + 1.3}] [expr {$iref_y + 0.1}] 1
+pin vb metal2 49.8 [expr {$vb_y - 0.1}] 50.2 [expr {$vb_y + 0.1}] 2
+pin vg metal2 36.3 [expr {$vg_y - 0.1}] 36.7 [expr {$vg_y + 0.1}] 3
+pin vbs metal2 36.3 [expr {$vbs_y - 0.1}] 36.7 [expr {$vbs_y + 0.1}] 4
+pin vcas metal1 [expr {$c(M2r) - 0.085}] 3.8 [expr {$c(M2r) + 0.085}] 4.4 5
+pin en metal2 37.5 [expr {$en_y - 0.1}] 37.9 [expr {$en_y + 0.1}] 6
+pin vdda metal1 $row_x [expr {$top - 0.115}] $width [expr {$top + 0.585}] 7
+pin vssa metal1 0 -0.585 $width 0.115 8
+
+writeall force lna_bias {*}[cellname list children lna_bias]
+gds write lna_bias
+quit -noprompt
