@@ -147,7 +147,8 @@ specification that is not built yet.
 On this machine `bash .ci/run` on a clean clone with an empty HOME took 296 s
 of wall time, most of it the amplifier's `signoff run` (245 s for its rows at
 five corners, with 80 mismatch samples and the five wake transients run in
-parallel). The crossings run is kept out of CI; it took about 45 minutes.
+parallel). The crossings run is kept out of CI; it took about 45 minutes, with
+other runs sharing the machine.
 
 ## Files
 
