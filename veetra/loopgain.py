@@ -140,17 +140,6 @@ def measured_loop(voltage_path, current_path, load_node, driver_node, branch):
 
 # Netlist
 
-def logical_lines(text):
-    """SPICE lines with their + continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
 def terminals(line):
     """Drain, gate, source and bulk of a transistor line, or None for any other line."""
     # Quoted and braced expressions hold spaces, such as xschem's ad='int((nf+1)/2) * W/nf * 0.29'
@@ -173,7 +162,7 @@ def insert_break(text):
     Vbrk runs from x_loop (+) to x (-) and Ibrk injects into x. Both carry
     AC 0 here; the bench sets the magnitudes of each run.
     """
-    lines = logical_lines(text)
+    lines = measure.logical_lines(text)
     starts = [k for k, line in enumerate(lines)
               if re.match(rf"\s*\.subckt\s+{CELL}\b", line, re.IGNORECASE)]
     if len(starts) != 1:

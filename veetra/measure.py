@@ -190,6 +190,17 @@ TRANSFORMER = "xxfmr"
 NOISE_SUM_TOLERANCE = 1e-3
 
 
+def logical_lines(text):
+    """SPICE lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
 def netlist_lines(path):
     """Lines of a SPICE netlist with + continuations joined and comments dropped."""
     try:
@@ -197,13 +208,8 @@ def netlist_lines(path):
             text = handle.read()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read: {error}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
+    kept = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    return [line.strip() for line in logical_lines("\n".join(kept))]
 
 
 def subckt_body(lines, name, path):
@@ -269,7 +275,7 @@ def device_terms(names):
 
 
 def block_of(term, roles):
-    path = term.split(".", 1)[1].split(".") if term.startswith("onoise.") else term.split(".")[1:]
+    path = term.split(".")[1:]
     for k, segment in enumerate(path[:-1]):
         if segment == TRANSFORMER:
             return "windings"
