@@ -1,7 +1,7 @@
 # Veetra build, benches and sign-off
 
 CELLS := lna_stage lna_bias lna_fastcharge lna_buffer
-BENCHES := ac noise stability supply wake loop
+BENCHES := ac noise stability supply wake loop model sequencer flow
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON := python3
@@ -13,7 +13,7 @@ XFMR_ARGS := --freq 2.44e9 --inductance 5n --ratio 0.579 --k 0.25 --q 10 --tank-
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUT_CELLS := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlists layout pictures xfmr rtl build benches crossings check test signoff clean
+.PHONY: all deps netlists layout pictures xfmr rtl build benches crossings two-tone sequencer flow datasheet check test signoff clean
 
 all: build benches
 
@@ -83,6 +83,25 @@ benches: build
 # Every bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: build
 	$(PYTHON) -m veetra.crossings
+
+# Typical-corner two-tone transient on the extracted cells, outside CI; writes doc/linearity.rst
+two-tone: build
+	$(PYTHON) -m veetra.twotone
+
+# The sequencer's testbench and reset test in Icarus
+sequencer:
+	mkdir -p build/sequencer
+	SIGNOFF_DIR=$(CURDIR)/build/sequencer $(PYTHON) -m veetra.sequencer
+
+# The kit's stock OpenROAD flow on the sequencer, with its slack and route violations
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) -m veetra.flow
+
+# Plots and doc/datasheet.rst from the last signoff run of signoff/lna.toml; starts no run
+datasheet: deps
+	$(PYTHON) -m veetra.plots
+	$(PYTHON) -m veetra.datasheet
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-* Veetra bias cell alone: headroom left for the reference source at 43 uA
+* Veetra bias cell alone: headroom left for the reference source at 41 uA
 
 .param vdd=1.8 vddd=1.8
 
@@ -6,13 +6,13 @@ Vdda vdda 0 {vdd}
 Ven en 0 {vddd}
 
 * Ideal reference into iref, metered by Vsense
-Iref vdda iref_source 43u
+Iref vdda iref_source 41u
 Vsense iref_source iref 0
 
 * vcas at vdda, gate lines loaded as in the amplifier
 xdut iref vb vg vbs vdda en vdda 0 lna_bias
 Cvg vg 0 7p
-Cvbs vbs 0 2p
+Cvbs vbs 0 0.6p
 
 .save v(vdda) v(iref) v(vb) v(vg) v(vbs) i(Vsense)
 .tran 10n 5u

@@ -18,9 +18,9 @@ Cload out 0 200f
 .control
 set wr_singlescale
 set wr_vecnames
-ac lin 3 2.43e9 2.45e9
+ac lin 51 2.2e9 2.7e9
 wrdata noise_ac.txt v(emf) v(out)
-noise v(out) Vsource lin 3 2.43e9 2.45e9 1
+noise v(out) Vsource lin 51 2.2e9 2.7e9 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
 wrdata noise_devices.txt all

@@ -28,8 +28,9 @@ First round
      - high
      - M1's term is budgeted with the loop reactance kept in. In the design, C_in
        was cut to about 0.9 pF and Cc raised to 6 pF (see the design failures).
-     - noise bench at every corner (row nf): 4.4 dB at ss_hot. The model and
-       its agreement row are not built yet (pending).
+     - noise bench at every corner (row nf): 4.4 dB at ss_hot. The model bench
+       keeps the loop reactance in M1's term and agrees with the transistors
+       within 0.02 dB at every corner (row model_nf_agreement).
    * - 2
      - The gain reference was open, and the two readings differ by 6 dB.
      - high
@@ -205,4 +206,75 @@ otherwise.
        (2.44 and 2.45 GHz at -41, -36 and -31 dBm each): IIP3 of -12.9, -13.3
        and -14.4 dBm, about 2 dB inside the limit, down from about 4 dB. The
        lower k and the gate resistor that the stability fix needed cost the
-       rest. The model's row iip3 is pending.
+       rest. The model then showed that the follower, not M1, sets the
+       intercept, and that ss_cold missed the limit (finding 18).
+
+Review of the model
+-------------------
+
+The model bench gave the first figures of every corner for IIP3, and a third
+reading checked them against the two-tone transient and against the buffer's
+own operating point. The figures in the last column come from
+``signoff sim signoff/lna.toml BENCH`` on the extracted cells after the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - IIP3 of -17.3 dBm at ss_cold and -14.4 dBm at ss_hot from the model,
+       against -15 dBm. The follower's current swings with its load current,
+       and ``out`` carried 155 fF of its own beside the mixer's 200 fF. The
+       buffer current fell to 0.76 mA at ss_cold.
+     - high
+     - A smaller sink (45 fingers of 1.3 um at L 1), ``out`` kept off the
+       supply and bias metal in the buffer cell, a cascode over M9 and a 1:1
+       LVT pfet mirror at L 2 in the buffer's bias (see the design failures).
+     - model bench at every corner (row iip3): -13.1 dBm at ss_cold, -9.8 dBm
+       at tt, with the 41 uA reference. Row buffer_current: 1.03 mA at ff_hot.
+       Under 20 seeds at ss_cold one sample reads -15.4 dBm (own printed row
+       iip3_mismatch). The planted fault
+       ``tests/faults/buffer_bias_net.patch`` starves the sink and fails iip3.
+   * - 19
+     - A model with M1's nonlinearity alone read +1.6 dBm at tt, 15 dB above
+       the two-tone transient on the same cells.
+     - high
+     - The model adds the follower's gm2 and gm3, with its own feedback, and
+       sums both products at the output as phasors.
+     - model bench prints iip3_m1_dbm and iip3_buffer_dbm beside iip3_dbm;
+       ``make two-tone`` compares the model with the transient
+       (``doc/linearity.rst``).
+   * - 20
+     - The cascode over M9 has 0.11 V across it at ss_cold, at the edge of
+       saturation, and M9 still runs 4.5 % under half of iref there and 7.8 %
+       over at ff_hot.
+     - low
+     - None. The spread it leaves is inside the buffer budget at ff_hot. Since
+       the follower's intercept scales with its current, 4.5 % is worth about
+       0.4 dB of IIP3 at ss_cold (an estimate, not a run).
+     - row buffer_current at every corner, and the model's row iip3.
+   * - 21
+     - The stage drew 2.91 mA at ff_hot, over its 2.8 mA budget, because the
+       replica's cascode M2r is in triode there and holds M1r's drain 0.175 V
+       below M1's.
+     - medium
+     - The reference is 41 uA instead of 43 uA. Lifting the follower's gate
+       instead costs the reference its compliance at ss_cold (see the design
+       failures). The noise figure at ss_hot rose to 4.59 dB, 0.09 dB outside
+       our own margin (row nf_margin, pending with three attempts).
+     - row stage_current at every corner: 2.79 mA at ff_hot.
+   * - 22
+     - The buffer current spreads by 12 % (sigma over mean, 20 seeds at tt),
+       and the intercept follows it. M9, a single 5 um finger, is the smallest
+       device in the chain and the likely cause; the seeds were not split by
+       device.
+     - medium
+     - None yet. A larger M9 at M1r's current density would cost reference
+       current that the 0.1 mA bias budget does not have (0.088 mA at ff_hot).
+     - own printed row iip3_mismatch (20 seeds at ss_cold): -15.4 dBm worst,
+       one seed of 20 below -15 dBm.

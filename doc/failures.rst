@@ -186,3 +186,90 @@ most of it the coupling between neighbouring source and drain stripes inside
 the fingered devices (about 0.77 fF a pair), and the buffer puts 72 fF on out
 against 10 fF. The match moved to S11 of -7.0 dB at ss_cold before Ct was
 trimmed, which is why every row is now judged on the extracted cells.
+
+Intercept of -17 dBm at ss_cold, set by the follower
+----------------------------------------------------
+
+The first model bench on the drawn cells put IIP3 at -13.4 dBm at tt and
+-17.3 dBm at ss_cold, against the specification's -15 dBm. M1 alone would give
++0.8 dBm or better at every corner; the follower M3 set the figure. Its current
+swings with the current into its load, and the load on ``out`` was 200 fF of
+mixer plus 87 fF of M4's own drain and gate-drain capacitance and 72 fF of the
+buffer cell's wiring. At ss_cold the buffer also ran at its lowest current,
+0.76 mA, because M9's drain sat at 0.38 V behind the pfet diode.
+
+M4 is now 45 fingers of 1.3 um at L 1 (35 fF on ``out``), the buffer cell keeps
+``out`` off ``vdda`` and ``vbs`` on metal1 (28 fF of wiring), M9 has a cascode
+on vcas like M1r's, and the buffer mirror is a 1:1 pair of LVT pfets at L 2.
+With the 43 uA reference of that time the buffer current ran from 0.91 mA
+(ss_cold) to 1.07 mA (ff_hot), and the model bench read IIP3 of -12.9 dBm at
+ss_cold and -9.7 dBm at tt. With today's 41 uA reference (see the stage current
+below) they read -13.1 and -9.8 dBm. A wider
+M3 would have raised the gain by retuning the tank and lowered IIP3 by 4 dB, so
+M3 stayed as it was.
+
+Sink bias taken from the schematic
+----------------------------------
+
+The buffer cell's own bench first fed its diode 19.4 uA, chosen on the
+schematic, where one instance of 45 fingers draws about 6 % more than 45 drawn
+single fingers at the same bias. The extracted cell then carried 0.88 mA. The
+bench's bias was re-chosen on the extracted netlist (20.5 uA for 0.93 mA).
+
+Metal2 ends at the bias cascode
+-------------------------------
+
+The p and d9 tracks end at vias on M9c's two stripes, 0.44 um apart, and their
+0.32 um square ends left 0.12 um of metal2 between them (met2.2). Each track now
+stops 0.03 um short of its via's centre, which leaves the pads 0.18 um apart.
+
+Sequencer testbench checking the wrong edge
+-------------------------------------------
+
+The first directed restart check in ``tb/lna_seq_tb.sv`` reported 8 failures
+for counts 0 to 3. Its wake dip came one cycle after the wake, while the first
+rise was still in the synchroniser, so the check saw the first en rise rather
+than the restart. The check now requires en low at the second edge and high at
+the third after each wake, and reads fc at the first.
+
+Icarus 12 and break statements
+------------------------------
+
+Debian's Icarus 12 in /usr/bin rejects ``break`` ("sorry: break statements not
+supported"), so the testbench failed to compile wherever /usr/bin came first on
+the PATH. Its loops now end on a flag, and Icarus 12 and 13 give the same
+figures. A variable named ``before``, a SystemVerilog keyword, was renamed too.
+
+Slow corner of the flow taken hot
+---------------------------------
+
+The flow first timed its slow corner with the 100 C library at 1.60 V. In this
+kit the -40 C library is slower at that supply: setup slack read 4.17 ns cold
+against 4.31 ns hot on the same layout. The slow corner is now
+``ss_n40C_1v60``. The fast corner stays ``ff_n40C_1v95``, whose hold slack is
+the smaller one (0.160 against 0.174 ns at 100 C).
+
+Two-tone floor set by the solver's tolerance
+--------------------------------------------
+
+The first two-tone deck, at ngspice's default reltol with 100 ns of settling,
+put the numerical floor between the products at -94.7 dBm against IM3 at
+-77.9 dBm (-41 dBm per tone), only 17 dB apart. Settling for 500 ns lowered it
+only to -101.9 dBm, so the tolerance set the floor, not the settling. With
+``reltol=1e-5`` and ``vntol=1e-9`` the floor fell to -142.8 dBm, and a 2.5 ps
+step read IM3 within 0.1 dB of the 5 ps step. The run fails where IM3 is less
+than 20 dB above the floor.
+
+Stage current 2.91 mA at ff_hot
+-------------------------------
+
+With a 43 uA reference the stage drew 2.45 to 2.67 mA at four corners and
+2.91 mA at ff_hot, over its 2.8 mA budget. At ff_hot the follower's gate x sits
+only 53 mV above M1r's drain, so the replica's cascode M2r is in triode and
+holds M1r's drain 0.175 V below M1's. M1r then needs a higher gate voltage for
+iref, and M1 follows with more current. Lifting x costs the reference its
+compliance at ss_cold: a 30 kohm resistor in the follower's source, tried in a
+scratch copy, brought ff_hot to 2.82 mA but left the reference 0.137 V at
+ss_cold, against the 0.15 V we hold. The reference is now 41 uA, which gives
+2.79 mA at ff_hot. The noise figure at ss_hot rose from 4.50 to 4.59 dB, inside
+the specification's 5 dB but 0.09 dB outside our own 0.5 dB margin.

@@ -12,11 +12,12 @@ set unit_pitch 2.21
 set rd_w 2
 set rd_l 6.4
 set mirror_w 4
-set mirror_l 0.5
-set mirror_pitch 1.6
-set m4_w 1.72
+set mirror_l 2
+set mirror_pitch 2.9
+set m4_w 1.3
 set m4_l 1
 set replica_cascode_w 2.5
+set buffer_cascode_w 1.25
 set follower_w 10
 set follower_l 0.5
 set follower_nf 8
@@ -63,15 +64,16 @@ proc strap {x1 x2 y} {
 
 # Floorplan: the vssa ring line at y = 0 and the vdda ring line at y = $top.
 # From the left: Cbs, the Rf and Rbs segments, a row of small NMOS under a row
-# of PMOS with the routing channel between them, and on the right the Rd
-# block under the M1r/M9 row under Mf, all three centred on x = $mid. The
-# height is that of this right-hand stack with 0.46 um between its rings.
+# of PMOS with the routing channel between them, the M7/M8 block over the
+# channel, and on the right the Rd block under the M1r/M9 row under Mf, all
+# three centred on x = $mid. The height is that of this right-hand stack with
+# 0.46 um between its rings.
 set top 30.27
 set res_x 32.9
 set row_x 36.5
-set rd_x 53.67
+set rd_x 55.47
 set mid [expr {$rd_x + 5.985}]
-set width 65.74
+set width 67.54
 
 # Channel tracks on metal2
 set bsd_y 5.0
@@ -80,6 +82,7 @@ set en_y 7.0
 set enb_y 8.0
 set vg_y 9.0
 set s1r_y 13.3
+set vcas_y 13.55
 set p_y 14.5
 set d1r_y 15.7
 set vb_y 18.09
@@ -190,7 +193,8 @@ wire metal2 [expr {$c(M2r) + 0.22}] 2.2 $column 2.2 0.32
 via $column 2.2
 wire metal1 $column 2.2 $column $d1r_y
 via $column $d1r_y
-wire metal1 $c(M2r) $gate(M2r) $c(M2r) 4.5 0.17
+wire metal1 $c(M2r) $gate(M2r) $c(M2r) $vcas_y 0.17
+via $c(M2r) $vcas_y
 
 # PMOS row: gate contact below, source stripe (left) onto the vdda rail.
 # Its pins come down to the channel on metal3, so they cross the NMOS
@@ -249,40 +253,70 @@ via2 $x_drop $x_bar_y
 wire metal3 $x_drop $x_bar_y $x_drop $x_y 0.34
 via2 $x_drop $x_y
 
-# M7 and M8: three 4 um fingers in one n-tap ring, M8 between the halves of M7
-set m7_x0 45.965
-set m7_y [expr {$top - 4.975}]
-set pmos_unit {sky130_fd_pr__pfet_01v8 nf 1 guard 0 topc 0}
-foreach {name k} {M7a 0 M8 1 M7b 2} {
+# M7 and M8: two rows of four fingers, M7 M8 M8 M7 over M8 M7 M7 M8, in one
+# n-tap ring. Each device has two fingers at a row end, so no dummies are
+# needed. Every source is on the left, and the two gate rows meet on the p bar.
+set m7_x0 46.715
+set upper_y [expr {$top - 4.975}]
+set lower_y [expr {$upper_y - 5.0}]
+set pmos_unit {sky130_fd_pr__pfet_01v8_lvt nf 1 guard 0}
+set upper_row {M7a M8a M8b M7b}
+set lower_row {M8c M7c M7d M8d}
+set edge [expr {$mirror_l / 2.0 + 0.145}]
+for {set k 0} {$k < 4} {incr k} {
     set fx($k) [expr {$m7_x0 + $k * $mirror_pitch}]
-    device $name [expr {$fx($k) - 0.72}] $m7_y {*}$pmos_unit w $mirror_w l $mirror_l
+    set x [expr {$fx($k) - $mirror_l / 2.0 - 0.47}]
+    device [lindex $upper_row $k] $x $upper_y {*}$pmos_unit topc 0 w $mirror_w l $mirror_l
+    device [lindex $lower_row $k] $x $lower_y {*}$pmos_unit topc 1 botc 0 w $mirror_w l $mirror_l
 }
-ring nsubdiff nsubdiffcont [expr {$fx(0) - 0.965}] [expr {$m7_y - 0.335}] [expr {$fx(2) + 0.965}] $top
-strap [expr {$fx(0) - 0.7}] [expr {$fx(2) + 0.7}] $top
-rect nwell [expr {$fx(0) - 1.23}] [expr {$m7_y - 0.6}] [expr {$fx(2) + 1.23}] [expr {$top + 0.265}]
+set ring_x1 [expr {$fx(0) - $edge - 0.57}]
+set ring_x2 [expr {$fx(3) + $edge + 0.57}]
+set mirror_y1 [expr {$upper_y - 5.115}]
+ring nsubdiff nsubdiffcont $ring_x1 $mirror_y1 $ring_x2 $top
+strap [expr {$fx(0) - 1.3}] [expr {$fx(3) + 1.3}] $top
+rect nwell [expr {$ring_x1 - 0.265}] [expr {$mirror_y1 - 0.265}] [expr {$ring_x2 + 0.265}] [expr {$top + 0.265}]
 
-# Sources onto the rail
-foreach x [list [expr {$fx(0) - 0.395}] [expr {$fx(1) + 0.395}] [expr {$fx(2) + 0.395}]] {
-    rect metal1 [expr {$x - 0.115}] [expr {$m7_y + 4.4}] [expr {$x + 0.115}] $top
+# Sources: the upper row straight onto the rail, the lower row up to the
+# upper sources on metal2
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {$fx($k) - $edge}]
+    rect metal1 [expr {$x - 0.115}] [expr {$upper_y + 4.4}] [expr {$x + 0.115}] $top
+    via $x [expr {$upper_y - 0.95}]
+    via $x [expr {$upper_y + 0.76}]
+    wire metal2 $x [expr {$upper_y - 0.95}] $x [expr {$upper_y + 0.76}] 0.26
 }
 
-# Gate bar p, with the M7 drains joined to it
-set bar_y1 [expr {$m7_y + 0.065}]
-set bar_y2 [expr {$m7_y + 0.295}]
-rect metal1 [expr {$fx(0) - 0.23}] $bar_y1 [expr {$fx(2) + 0.23}] $bar_y2
-rect metal1 [expr {$fx(0) + 0.28}] $bar_y1 [expr {$fx(0) + 0.51}] [expr {$m7_y + 0.6}]
-rect metal1 [expr {$fx(2) - 0.51}] $bar_y1 [expr {$fx(2) - 0.28}] [expr {$m7_y + 0.6}]
-set p_x [expr {$fx(1) + 0.8}]
-via $p_x [expr {$m7_y + 0.18}]
-via2 $p_x [expr {$m7_y + 0.18}]
-wire metal3 $p_x [expr {$m7_y + 0.18}] $p_x $p_y 0.34
+# Gate bar p between the rows, with the M7 drains joined to it
+rect metal1 [expr {$fx(0) - 0.98}] [expr {$upper_y - 0.485}] [expr {$fx(3) + $edge + 0.115}] [expr {$upper_y + 0.295}]
+foreach k {0 3} {
+    set x [expr {$fx($k) + $edge}]
+    rect metal1 [expr {$x - 0.115}] $upper_y [expr {$x + 0.115}] [expr {$upper_y + 0.6}]
+}
+foreach k {1 2} {
+    set x [expr {$fx($k) + $edge}]
+    rect metal1 [expr {$x - 0.115}] [expr {$upper_y - 0.8}] [expr {$x + 0.115}] $upper_y
+}
+set p_x $fx(2)
+via $p_x [expr {$upper_y - 0.095}]
+via2 $p_x [expr {$upper_y - 0.095}]
+wire metal3 $p_x [expr {$upper_y - 0.095}] $p_x $p_y 0.34
 via2 $p_x $p_y
 
-# M8 drain bsd
-set bsd_x [expr {$fx(1) - 0.395}]
-via $bsd_x [expr {$m7_y + 2.5}]
-via2 $bsd_x [expr {$m7_y + 2.5}]
-wire metal3 $bsd_x [expr {$m7_y + 2.5}] $bsd_x $bsd_y 0.34
+# M8 drains: a bsd bar on metal2 in each row, the two joined over M8a's drain
+set bsd_upper_y [expr {$upper_y + 2.5}]
+set bsd_lower_y [expr {$upper_y - 2.7}]
+foreach k {1 2} {
+    via [expr {$fx($k) + $edge}] $bsd_upper_y
+}
+foreach k {0 3} {
+    via [expr {$fx($k) + $edge}] $bsd_lower_y
+}
+wire metal2 [expr {$fx(1) + $edge}] $bsd_upper_y [expr {$fx(2) + $edge}] $bsd_upper_y 0.32
+wire metal2 [expr {$fx(0) + $edge}] $bsd_lower_y [expr {$fx(3) + $edge}] $bsd_lower_y 0.32
+wire metal2 [expr {$fx(1) + $edge}] $bsd_lower_y [expr {$fx(1) + $edge}] $bsd_upper_y 0.32
+set bsd_x [expr {$fx(0) + $edge}]
+via2 $bsd_x $bsd_lower_y
+wire metal3 $bsd_x $bsd_lower_y $bsd_x $bsd_y 0.34
 via2 $bsd_x $bsd_y
 
 # Rd block: dummy, Rd9a, Rd1r, Rd9b, dummy
@@ -316,7 +350,8 @@ set diff_y1 [expr {$row_y + 0.13}]
 set diff_y2 [expr {$diff_y1 + $unit_w}]
 set ring_y1 [expr {$diff_y1 - 0.475}]
 set ring_y2 [expr {$diff_y2 + 0.785}]
-ring psubdiff psubdiffcont [expr {$f(0) - 0.79}] $ring_y1 [expr {$f(4) + 0.79}] $ring_y2
+set m9c_x [expr {$f(0) - 1.1}]
+ring psubdiff psubdiffcont [expr {$m9c_x - 0.79}] $ring_y1 [expr {$f(4) + 0.79}] $ring_y2
 set pad_y1 [expr {$diff_y2 + 0.16}]
 set pad_y2 [expr {$diff_y2 + 0.39}]
 
@@ -346,13 +381,23 @@ via [expr {$f(1) + 0.22}] $d1r_y
 via [expr {$f(3) - 0.22}] $d1r_y
 wire metal2 [expr {$c(M2r) + 0.65}] $d1r_y [expr {$f(3) - 0.22}] $d1r_y 0.32
 
-# M9: s9 down its left stripe to the top of Rd9a, p from its right stripe
+# M9: s9 down its left stripe to the top of Rd9a, d9 from its right stripe
 set s9_x [expr {$f(2) - 0.22}]
 rect metal1 [expr {$s9_x - 0.115}] 11.945 [expr {$s9_x + 0.115}] [expr {$diff_y1 + 0.035}]
 rect metal1 [expr {$r(1) - 0.115}] 11.945 [expr {$s9_x + 0.115}] 12.175
 rect metal1 [expr {$r(1) - 0.115}] 11.0 [expr {$r(1) + 0.115}] 12.175
 via [expr {$f(2) + 0.22}] $p_y
-wire metal2 $drain_column(Mpp) $p_y [expr {$f(2) + 0.22}] $p_y 0.32
+
+# M9c sits in the same ring, left of the dummy, and splits the p track, with p
+# on its left stripe and d9 on its right. Its gate contact is below, on the
+# vcas track from M2r's gate.
+device M9c [expr {$m9c_x - 0.365}] [expr {$p_y - 1.065}] sky130_fd_pr__nfet_01v8 nf 1 guard 0 topc 0 w $buffer_cascode_w l 0.15
+via [expr {$m9c_x - 0.22}] $p_y
+via [expr {$m9c_x + 0.22}] $p_y
+wire metal2 $drain_column(Mpp) $p_y [expr {$m9c_x - 0.25}] $p_y 0.32
+wire metal2 [expr {$m9c_x + 0.25}] $p_y [expr {$f(2) + 0.22}] $p_y 0.32
+via $m9c_x $vcas_y
+wire metal2 $c(M2r) $vcas_y $m9c_x $vcas_y 0.32
 
 # Mf: gate contacts below, drains (odd stripes) up to the rail, sources
 # (even stripes) on a metal2 bar
@@ -372,7 +417,7 @@ wire metal2 [expr {$mf_x + 0.57}] $source_y [expr {$mf_x + 0.57 + 0.79 * $follow
 wire metal2 $mid $vb_y $mid $source_y 0.26
 
 # Gate bar x, out past the ring to the channel
-set x_end 55.0
+set x_end [expr {$mf_x - 0.925}]
 rect metal1 [expr {$x_end - 0.13}] [expr {$mf_y + 0.395}] [expr {$mf_x + 6.725}] [expr {$mf_y + 0.625}]
 via $x_end $x_y
 

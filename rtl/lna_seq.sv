@@ -4,7 +4,9 @@
 // The asynchronous wake request from the microcontroller passes a two-flop
 // synchroniser, and its rising edge asserts en and fc on the same clock edge.
 // fc is released after count clock cycles (count is sampled with the wake edge,
-// and zero gives no pulse), and a falling wake clears both outputs.
+// and zero gives no pulse), and a falling wake clears both outputs. A wake that
+// falls during fast charge and rises again restarts the count from the new
+// edge, as long as a clock edge samples it low in between.
 module lna_seq (
     input  logic       clk,
     input  logic       rst_n,

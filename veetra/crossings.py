@@ -52,7 +52,9 @@ def scratch_copy(path):
     copy = WORK / f"{name}.toml"
     copy.write_text(text)
     with open(path, "rb") as handle:
-        benches = [bench["name"] for bench in tomllib.load(handle).get("bench", [])]
+        # A bench that no corner bears on has nothing to show at a crossing
+        benches = [bench["name"] for bench in tomllib.load(handle).get("bench", [])
+                   if "no_corners" not in bench]
     return copy, benches
 
 

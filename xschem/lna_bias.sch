@@ -22,13 +22,17 @@ T {Follower load, a few uA. Its current
 need not match anything.} 560 280 0 0 0.25 0.25 {}
 T {Gate line filter, about 40 kohm.
 About 280 ns with the 7 pF gate node.} 900 -20 0 0 0.25 0.25 {}
-T {Buffer bias. M9 is one M1 finger
-over two Rd1r, so it copies half of
-iref into the 2:1 pfet mirror, then
-the long diode M4r.} 1260 100 0 0 0.25 0.25 {}
-T {One M4 finger (1.72 um, L 1).
-M4 has 96, about 1.0 mA. L 1 keeps
-the copy steady against out's level.} 1560 100 0 0 0.25 0.25 {}
+T {Buffer bias. M9 is one M1 finger over
+two Rd1r, and M9c cascodes it as M2r
+does M1r, so d9 stays near d1r. Half
+of iref goes into the 1:1 LVT mirror,
+long so that the unequal drain voltages
+of M7 and M8 matter little, then into
+the diode M4r.} 1260 100 0 0 0.25 0.25 {}
+T {One M4 finger (1.3 um, L 1).
+M4 has 45, about 0.9 mA at tt. L 1
+keeps the copy steady against out's
+level.} 1560 100 0 0 0.25 0.25 {}
 T {vbs filter, about 20 kohm and 1.8 pF.
 Keeps the mirror noise off M4.} 1860 120 0 0 0.25 0.25 {}
 T {Power-down. Every gate line and the follower gate go to ground,
@@ -72,7 +76,11 @@ N 1620 -230 1620 -210 {lab=bsd}
 N 1560 -260 1580 -260 {lab=p}
 N 1620 -310 1620 -290 {lab=vdda}
 N 1620 -260 1650 -260 {lab=vdda}
-N 1320 -30 1320 -10 {lab=p}
+N 1320 -30 1320 -10 {lab=d9}
+N 1320 -170 1320 -150 {lab=p}
+N 1260 -120 1280 -120 {lab=vcas}
+N 1320 -90 1320 -70 {lab=d9}
+N 1320 -120 1350 -120 {lab=vssa}
 N 1260 20 1280 20 {lab=vb}
 N 1320 50 1320 70 {lab=s9}
 N 1320 20 1350 20 {lab=vssa}
@@ -240,10 +248,10 @@ mult=1}
 C {devices/lab_pin.sym} 960 -50 0 1 {name=l29 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 960 -150 0 1 {name=l30 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 920 -100 0 0 {name=l31 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -260 0 0 {name=M7
-W=8
-L=0.5
-nf=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -260 0 0 {name=M7
+W=16
+L=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -251,16 +259,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -210 0 1 {name=l36 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 1260 -260 0 0 {name=l37 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 1320 -310 0 1 {name=l38 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1350 -260 0 1 {name=l39 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -260 0 0 {name=M8
-W=4
-L=0.5
-nf=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -260 0 0 {name=M8
+W=16
+L=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -268,7 +276,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -210 0 1 {name=l40 sig_type=std_logic lab=bsd}
 C {devices/lab_pin.sym} 1560 -260 0 0 {name=l41 sig_type=std_logic lab=p}
@@ -287,12 +295,29 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=l44 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l44 sig_type=std_logic lab=d9}
 C {devices/lab_pin.sym} 1260 20 0 0 {name=l45 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1320 70 0 1 {name=l46 sig_type=std_logic lab=s9}
 C {devices/lab_pin.sym} 1350 20 0 1 {name=l47 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -120 0 0 {name=M9c
+W=1.25
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -170 0 1 {name=l96 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 1260 -120 0 0 {name=l97 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=l98 sig_type=std_logic lab=d9}
+C {devices/lab_pin.sym} 1350 -120 0 1 {name=l99 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 20 0 0 {name=M4r
-W=1.72
+W=1.3
 L=1
 nf=1
 mult=1

@@ -6,12 +6,12 @@ S {}
 E {}
 T {Veetra LNA output buffer} -480 -340 0 0 0.5 0.5 {}
 T {Follower into the 200 fF mixer input.
-gm about 15 mS at 1.0 mA gives about
-7 GHz of bandwidth into that load.} 160 -120 0 0 0.25 0.25 {}
-T {Current sink, 96 fingers of 1.72 um at
-L 1 like M4r. Long and at low gm/Id, so
-its noise stays small; L 1 holds its
-current within budget at ff_hot.} 160 140 0 0 0.25 0.25 {}
+gm about 15 mS at 0.9 mA gives about
+8 GHz of bandwidth into that load.} 160 -120 0 0 0.25 0.25 {}
+T {Current sink, 45 fingers of 1.3 um at
+L 1 like M4r: about 0.9 mA at tt and at
+most 1.03 mA at ff_hot. Its area is small
+enough that its drain adds little to out.} 160 140 0 0 0.25 0.25 {}
 N 20 -150 20 -130 {lab=vdda}
 N -40 -100 -20 -100 {lab=tank}
 N 20 -70 20 -50 {lab=out}
@@ -43,9 +43,9 @@ C {devices/lab_pin.sym} -40 -100 0 0 {name=l2 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 50 -100 0 1 {name=l4 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M4
-W=165.12
+W=58.5
 L=1
-nf=96
+nf=45
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

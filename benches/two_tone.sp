@@ -1,0 +1,35 @@
+* Veetra two-tone bench: 2.44 and 2.45 GHz from the 50 ohm source, output record for IIP3
+
+.include ../spice/lna.spice
+.include iref_source.spice
+.include common.spice
+.include pins.spice
+
+* Available power of each tone from 50 ohm, in dBm
+.param pin_dbm=-36
+
+Ven en_drive 0 {vddd}
+Vfc fc_drive 0 0
+
+Vlower emf upper_tone dc 0 sin(0 {sqrt(8 * 50 * pwr(10, (pin_dbm - 30) / 10))} 2.44g)
+Vupper upper_tone 0 dc 0 sin(0 {sqrt(8 * 50 * pwr(10, (pin_dbm - 30) / 10))} 2.45g)
+Rsource emf rfin 50
+xdut rfin out en fc iref vdda 0 lna
+Cload out 0 200f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(emf) v(out)
+* At the default reltol of 1e-3 the solver's own error sits only 24 dB under IM3
+* at -41 dBm; at 1e-5 it sits 65 dB under
+option reltol=1e-5 vntol=1e-9
+* The maximum step equals the print step, so the record holds the solver's own
+* points on a uniform grid. At -41 dBm, 5 ps reads IIP3 0.02 dB from 2.5 ps and
+* 10 ps reads it 0.09 dB off.
+* 500 ns to settle, then 200 ns (two beat periods) for the spectrum
+tran 5p 700n 490n 5p
+wrdata two_tone.txt v(emf) v(out)
+.endc
+.end

@@ -1,0 +1,587 @@
+"""Gain, noise figure and IIP3 of the Veetra LNA from the parameters of its blocks.
+
+The amplifier is written as its small-signal circuit at one frequency: the
+50 ohm source, Cc, the gate line with Cex, Rg and the bias resistor, M1 and M2
+as the stage, the tank (Rq, Ct and the primary), the transformer as Long's
+compact model, the source follower and the 200 fF load. Every node obeys
+Kirchhoff's current law, Y v = i, and the figures come from the transfer of
+the source and of each noise current to the output.
+
+Each transistor enters with its bulk on ground as y = G + jwC on its drain,
+gate and source, the conductances (gm, gds, gmb) and the charge model's
+transcapacitances at the operating point, and with the noise current of its
+channel. M1 adds the second and third derivatives of its drain current.
+"""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field, fields
+
+import numpy as np
+from scipy.constants import k as BOLTZMANN
+
+T0 = 290.0
+KELVIN = 273.15
+
+GROUND = "gnd"
+NODES = ("rfin", "vg", "g1", "src", "d1", "tank", "vcas", "out",
+         "pri", "sec", "sub_tank", "sub_src")
+TERMINALS = ("d", "g", "s")
+NOISE_BLOCKS = ("m1", "m2", "rq", "rg", "windings", "buffer", "rest")
+
+# Two tones at f and f + SPACING, so the beat at SPACING and the second harmonic
+# at 2f feed back into M1's third-order product at 2f - (f + SPACING)
+SPACING = 10e6
+
+
+class ModelError(Exception):
+    pass
+
+
+# Parts
+
+@dataclass(frozen=True)
+class Transistor:
+    """Small-signal transistor, bulk on ground: y = G + jwC on (d, g, s).
+
+    Row k, column j is the current into terminal k for a volt on terminal j.
+    noise is the drain-to-source noise current density in A^2/Hz.
+    """
+    conductance: np.ndarray
+    capacitance: np.ndarray
+    noise: float = 0.0
+
+    def __post_init__(self):
+        for name in ("conductance", "capacitance"):
+            matrix = np.asarray(getattr(self, name), dtype=float)
+            if matrix.shape != (3, 3) or not np.all(np.isfinite(matrix)):
+                raise ModelError(f"a transistor's {name} must be a finite 3 x 3 matrix")
+            object.__setattr__(self, name, matrix)
+        if not (math.isfinite(self.noise) and self.noise >= 0):
+            raise ModelError(f"a transistor's noise must be finite and not negative, not {self.noise}")
+
+    @classmethod
+    def simple(cls, gm, gds=0.0, gmb=0.0, cgs=0.0, cgd=0.0, noise=0.0):
+        """Hybrid-pi transistor: gm, gmb and gds from drain to source, Cgs and Cgd."""
+        conductance = np.array([[gds, gm, -(gm + gmb + gds)],
+                                [0.0, 0.0, 0.0],
+                                [-gds, -gm, gm + gmb + gds]])
+        capacitance = np.array([[cgd, -cgd, 0.0],
+                                [-cgd, cgs + cgd, -cgs],
+                                [0.0, -cgs, cgs]])
+        return cls(conductance, capacitance, noise)
+
+    def admittance(self, omega):
+        return self.conductance + 1j * omega * self.capacitance
+
+    @property
+    def gm(self):
+        return self.conductance[0, 1]
+
+    @property
+    def gds(self):
+        return self.conductance[0, 0]
+
+    @property
+    def gmb(self):
+        return -self.conductance[0, 2] - self.gm - self.gds
+
+    @property
+    def cgs(self):
+        return -self.capacitance[1, 2]
+
+    @property
+    def cgd(self):
+        return -self.capacitance[1, 0]
+
+    @property
+    def cgg(self):
+        return self.capacitance[1, 1]
+
+
+@dataclass(frozen=True)
+class Transformer:
+    """Long's compact model with both dot ends on AC ground (vdda and vssa).
+
+    The primary runs from vdda through lp and rp to the tank, the secondary
+    from vssa through ls and rs to M1's source. cw couples the tank and source
+    ends, and each of those ends sees cox in series with rsub parallel csub.
+    """
+    lp: float
+    ls: float
+    k: float
+    rp: float
+    rs: float
+    cw: float
+    cox_p: float
+    rsub_p: float
+    csub_p: float
+    cox_s: float
+    rsub_s: float
+    csub_s: float
+
+    @property
+    def mutual(self):
+        return self.k * math.sqrt(self.lp * self.ls)
+
+
+@dataclass(frozen=True)
+class Amplifier:
+    """Every parameter of the model at one corner, in SI units."""
+    freq: float
+    temp_c: float
+    rs: float
+    load: float
+    m1: Transistor
+    m2: Transistor
+    m3: Transistor
+    m4: Transistor
+    m1_gm2: float
+    m1_gm3: float
+    m3_gm2: float
+    m3_gm3: float
+    cc: float
+    cex: float
+    ct: float
+    ccas: float
+    rq: float
+    rg: float
+    rf: float
+    transformer: Transformer
+    parasitics: dict = field(default_factory=dict)
+
+    @property
+    def kelvin(self):
+        return self.temp_c + KELVIN
+
+
+# Network
+
+class Network:
+    """Nodal equations Y v = i at one angular frequency, ground not among the nodes."""
+
+    def __init__(self, omega, nodes=NODES):
+        self.omega = omega
+        self.index = {node: k for k, node in enumerate(nodes)}
+        self.matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
+
+    def node(self, name):
+        if name == GROUND:
+            return None
+        if name not in self.index:
+            raise ModelError(f"no node {name}")
+        return self.index[name]
+
+    def admittance(self, a, b, y):
+        """A two-terminal admittance y between nodes a and b."""
+        a, b = self.node(a), self.node(b)
+        for one, other in ((a, b), (b, a)):
+            if one is not None:
+                self.matrix[one, one] += y
+                if other is not None:
+                    self.matrix[one, other] -= y
+
+    def resistor(self, a, b, ohms):
+        self.admittance(a, b, 1 / ohms)
+
+    def capacitor(self, a, b, farads):
+        self.admittance(a, b, 1j * self.omega * farads)
+
+    def transistor(self, drain, gate, source, device):
+        nodes = [self.node(name) for name in (drain, gate, source)]
+        y = device.admittance(self.omega)
+        for k, row in enumerate(nodes):
+            for j, column in enumerate(nodes):
+                if row is not None and column is not None:
+                    self.matrix[row, column] += y[k, j]
+
+    def grounded_inductors(self, first, second, l1, l2, mutual):
+        """Two coupled inductors, each from ground to its node.
+
+        v = jw L i gives i = (jw L)^-1 v for the currents leaving the nodes.
+        """
+        inverse = np.linalg.inv(1j * self.omega * np.array([[l1, mutual], [mutual, l2]]))
+        nodes = [self.node(first), self.node(second)]
+        for k, row in enumerate(nodes):
+            for j, column in enumerate(nodes):
+                self.matrix[row, column] += inverse[k, j]
+
+    def solve(self, injections):
+        """Node voltages for currents injected into nodes, {node: amps}."""
+        current = np.zeros(len(self.index), dtype=complex)
+        for name, amps in injections.items():
+            k = self.node(name)
+            if k is not None:
+                current[k] += amps
+        try:
+            voltages = np.linalg.solve(self.matrix, current)
+        except np.linalg.LinAlgError:
+            raise ModelError("the nodal equations are singular") from None
+        return {name: voltages[k] for name, k in self.index.items()}
+
+    def between(self, voltages, a, b):
+        return voltages.get(a, 0) - voltages.get(b, 0)
+
+
+def amplifier_network(amp, freq):
+    """The amplifier's nodal equations at freq, with its source and load."""
+    net = Network(2 * math.pi * freq)
+    xfmr = amp.transformer
+
+    # Source and input loop
+    net.resistor("rfin", GROUND, amp.rs)
+    net.capacitor("rfin", "vg", amp.cc)
+    net.capacitor("vg", "src", amp.cex)
+    net.resistor("vg", "g1", amp.rg)
+    net.resistor("vg", GROUND, amp.rf)
+
+    # Stage and cascode gate
+    net.transistor("d1", "g1", "src", amp.m1)
+    net.transistor("tank", "vcas", "d1", amp.m2)
+    net.capacitor("vcas", GROUND, amp.ccas)
+
+    # Tank
+    net.resistor("tank", GROUND, amp.rq)
+    net.capacitor("tank", GROUND, amp.ct)
+
+    # Transformer, inverting connection
+    net.grounded_inductors("pri", "sec", xfmr.lp, xfmr.ls, xfmr.mutual)
+    net.resistor("pri", "tank", xfmr.rp)
+    net.resistor("sec", "src", xfmr.rs)
+    net.capacitor("tank", "src", xfmr.cw)
+    for end, substrate, cox, rsub, csub in (("tank", "sub_tank", xfmr.cox_p, xfmr.rsub_p, xfmr.csub_p),
+                                            ("src", "sub_src", xfmr.cox_s, xfmr.rsub_s, xfmr.csub_s)):
+        net.capacitor(end, substrate, cox)
+        net.resistor(substrate, GROUND, rsub)
+        net.capacitor(substrate, GROUND, csub)
+
+    # Buffer and load; M4's gate and source sit on AC ground
+    net.transistor(GROUND, "tank", "out", amp.m3)
+    net.transistor("out", GROUND, GROUND, amp.m4)
+    net.capacitor("out", GROUND, amp.load)
+
+    # Wiring
+    for (a, b), farads in amp.parasitics.items():
+        net.capacitor(a, b, farads)
+    return net
+
+
+# Transfers
+
+def source_response(amp, freq):
+    """Node voltages for a 1 V source EMF, fed as its Norton current."""
+    return amplifier_network(amp, freq).solve({"rfin": 1 / amp.rs})
+
+
+def channel_response(amp, freq):
+    """Node voltages for 1 A injected along M1's channel, drain to source."""
+    return amplifier_network(amp, freq).solve({"d1": -1.0, "src": 1.0})
+
+
+def gate_source(voltages):
+    return voltages["g1"] - voltages["src"]
+
+
+def gain_db(amp):
+    """Voltage gain from the source's available voltage, EMF/2, to the load."""
+    return 20 * math.log10(abs(2 * source_response(amp, amp.freq)["out"]))
+
+
+def gain_budget(amp):
+    """The gain split at M1's gate-source, the tank and the load, in dB.
+
+    input_loop is vgs over the available voltage, stage the tank over vgs (M1,
+    M2, the tank and the transformer's feedback), buffer the load over the tank.
+    """
+    v = source_response(amp, amp.freq)
+    vgs = gate_source(v)
+    return {
+        "input_loop": 20 * math.log10(abs(2 * vgs)),
+        "stage": 20 * math.log10(abs(v["tank"] / vgs)),
+        "buffer": 20 * math.log10(abs(v["out"] / v["tank"])),
+    }
+
+
+# Noise
+
+def noise_sources(amp):
+    """(name, block, node the current leaves, node it enters, A^2/Hz) of every noise current.
+
+    Resistors are thermal at the corner's temperature. The source resistor is
+    not among them; its 4kT0/Rs is the reference of the noise figure.
+    """
+    four_kt = 4 * BOLTZMANN * amp.kelvin
+    xfmr = amp.transformer
+    return [
+        ("m1", "m1", "d1", "src", amp.m1.noise),
+        ("m2", "m2", "tank", "d1", amp.m2.noise),
+        ("m3", "buffer", GROUND, "out", amp.m3.noise),
+        ("m4", "buffer", "out", GROUND, amp.m4.noise),
+        ("rg", "rg", "vg", "g1", four_kt / amp.rg),
+        ("rq", "rq", "tank", GROUND, four_kt / amp.rq),
+        ("rf", "rest", "vg", GROUND, four_kt / amp.rf),
+        ("rp", "windings", "pri", "tank", four_kt / xfmr.rp),
+        ("rs", "windings", "sec", "src", four_kt / xfmr.rs),
+        ("rsub_p", "windings", "sub_tank", GROUND, four_kt / xfmr.rsub_p),
+        ("rsub_s", "windings", "sub_src", GROUND, four_kt / xfmr.rsub_s),
+    ]
+
+
+def noise_terms(amp):
+    """F - 1 of each noise current: its output noise over the source's, at T0.
+
+    F = 1 + sum |H_k|^2 S_k / (|H_s|^2 4kT0/Rs), with H_s the transfer of the
+    source's Norton current (H. T. Friis, "Noise figures of radio receivers",
+    Proc. IRE, 1944, defines F as the added output noise over the part of the
+    source).
+    """
+    net = amplifier_network(amp, amp.freq)
+    reference = abs(net.solve({"rfin": 1.0})["out"]) ** 2 * 4 * BOLTZMANN * T0 / amp.rs
+    if reference == 0:
+        raise ModelError("the source does not reach the output")
+    terms = {}
+    for name, _, leaves, enters, density in noise_sources(amp):
+        out = net.solve({leaves: -1.0, enters: 1.0})["out"]
+        terms[name] = abs(out) ** 2 * density / reference
+    return terms
+
+
+def nf_db(amp):
+    return 10 * math.log10(1 + sum(noise_terms(amp).values()))
+
+
+def noise_shares(amp):
+    """Share of each block in the added noise, percent, as the noise bench splits it."""
+    terms = noise_terms(amp)
+    total = sum(terms.values())
+    if total == 0:
+        raise ModelError("the amplifier adds no noise, so there are no shares")
+    blocks = {name: block for name, block, *_ in noise_sources(amp)}
+    shares = dict.fromkeys(NOISE_BLOCKS, 0.0)
+    for name, value in terms.items():
+        shares[blocks[name]] += 100 * value / total
+    return shares
+
+
+# Linearity
+
+def textbook_intercept(a1, a3):
+    """Input amplitude at the third-order intercept of y = a1 x + a3 x^3.
+
+    A_IIP3 = sqrt(4/3 |a1/a3|) (B. Razavi, "RF Microelectronics", 2nd ed.,
+    Section 2.2, Intermodulation).
+    """
+    if a3 == 0:
+        raise ModelError("a3 is zero, so there is no third-order intercept")
+    return math.sqrt(4 / 3 * abs(a1 / a3))
+
+
+def effective_gm3(gm2, gm3, beat, second):
+    """M1's third-order coefficient with the second-order products fed back.
+
+    beat and second are vgs per ampere along the channel at the tones'
+    difference and at twice the tone. The product at 2f1 - f2 is
+    3/4 vgs1^2 vgs2* [gm3 + 2/3 gm2^2 (2 G(f1 - f2) + G(2 f1))] (the method of
+    nonlinear currents, P. Wambacq and W. Sansen, "Distortion Analysis of
+    Analog Integrated Circuits", Kluwer, 1998, Chapter 3).
+    """
+    return gm3 + 2 / 3 * gm2 ** 2 * (2 * beat + second)
+
+
+def intercept_emf(h_out, product):
+    """EMF amplitude of each tone at the intercept.
+
+    h_out is v_out per volt of EMF and product the third-order coefficient
+    from EMF to output, so that two tones of amplitude E give 3/4 product E^3
+    at 2f1 - f2. The two meet at E^2 = 4 |h_out| / (3 |product|).
+    """
+    if product == 0:
+        raise ModelError("no third-order product reaches the output, so there is no intercept")
+    return math.sqrt(4 * abs(h_out) / (3 * abs(product)))
+
+
+def available_dbm(emf_amplitude, rs):
+    """Available power of a source of EMF amplitude E and resistance rs: E^2 / (8 rs)."""
+    return 10 * math.log10(emf_amplitude ** 2 / (8 * rs) / 1e-3)
+
+
+# Channel of each nonlinear transistor: the node its current leaves, the node it
+# enters, and its gate and source
+NONLINEAR = {
+    "m1": ("d1", "src", "g1", "src"),
+    "m3": (GROUND, "out", "tank", "out"),
+}
+
+
+def third_order_product(amp, device):
+    """Third-order coefficient from EMF to output through one transistor's gm2 and gm3.
+
+    With a_gs its vgs per volt of EMF and t_out the output per ampere along its
+    channel, it is t_out gm3_eff |a_gs|^2 a_gs.
+    """
+    leaves, enters, gate, source = NONLINEAR[device]
+    gm2, gm3 = getattr(amp, f"{device}_gm2"), getattr(amp, f"{device}_gm3")
+
+    def response(freq, injections):
+        voltages = amplifier_network(amp, freq).solve(injections)
+        return voltages, voltages.get(gate, 0) - voltages.get(source, 0)
+
+    channel = {leaves: -1.0, enters: 1.0}
+    _, beat = response(SPACING, channel)
+    _, second = response(2 * amp.freq, channel)
+    along, _ = response(amp.freq, channel)
+    _, a_gs = response(amp.freq, {"rfin": 1 / amp.rs})
+    return along["out"] * effective_gm3(gm2, gm3, beat, second) * abs(a_gs) ** 2 * a_gs
+
+
+def iip3_dbm(amp, devices=tuple(NONLINEAR)):
+    """Input intercept, available power of each tone, from the devices' third-order products.
+
+    The products of M1 and the follower M3 add as phasors at the output, and
+    the fundamental meets their sum. The second-order products of one device
+    that reach the other are left out.
+    """
+    product = sum(third_order_product(amp, device) for device in devices)
+    emf = intercept_emf(source_response(amp, amp.freq)["out"], product)
+    return available_dbm(emf, amp.rs)
+
+
+# Parameters file
+
+TRANSISTOR_NAMES = ("m1", "m2", "m3", "m4")
+PASSIVE_NAMES = ("cc", "cex", "ct", "ccas", "rq", "rg", "rf")
+TRANSFORMER_NAMES = tuple(item.name for item in fields(Transformer))
+SCALAR_NAMES = ("freq", "temp_c", "rs", "load", "m1_gm2", "m1_gm3", "m3_gm2", "m3_gm3")
+SIGNED_NAMES = ("temp_c", "m1_gm2", "m1_gm3", "m3_gm2", "m3_gm3")
+
+
+def matrix_names(device, kind):
+    return [f"{device}.{kind}.{row}{column}" for row in TERMINALS for column in TERMINALS]
+
+
+def required_names():
+    names = list(SCALAR_NAMES) + list(PASSIVE_NAMES)
+    names += [f"xfmr.{name}" for name in TRANSFORMER_NAMES]
+    for device in TRANSISTOR_NAMES:
+        names += matrix_names(device, "g") + matrix_names(device, "c") + [f"{device}.noise"]
+    return names
+
+
+def parse_parameters(text, origin="parameters"):
+    """Amplifier from lines of name = value; c.A.B = farads adds wiring between nodes A and B."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name:
+            raise ModelError(f"{origin}, line {number}: not name = value: {line!r}")
+        if name in values:
+            raise ModelError(f"{origin}, line {number}: {name} given twice")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise ModelError(f"{origin}, line {number}: {name} is not a number: {value.strip()!r}") from None
+        if not math.isfinite(number_value):
+            raise ModelError(f"{origin}, line {number}: {name} is {value.strip()}")
+        values[name] = number_value
+
+    parasitics = {}
+    for name in [name for name in values if name.startswith("c.")]:
+        parts = name.split(".")
+        if len(parts) != 3 or any(node not in NODES + (GROUND,) for node in parts[1:]) or parts[1] == parts[2]:
+            raise ModelError(f"{origin}: {name} does not name two model nodes")
+        if values[name] < 0:
+            raise ModelError(f"{origin}: {name} is negative")
+        parasitics[(parts[1], parts[2])] = values.pop(name)
+
+    required = required_names()
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise ModelError(f"{origin}: missing {', '.join(missing)}")
+    unknown = [name for name in values if name not in required]
+    if unknown:
+        raise ModelError(f"{origin}: unknown {', '.join(unknown)}")
+    positive = [name for name in SCALAR_NAMES + PASSIVE_NAMES if name not in SIGNED_NAMES]
+    positive += ["xfmr.lp", "xfmr.ls", "xfmr.rp", "xfmr.rs", "xfmr.rsub_p", "xfmr.rsub_s"]
+    for name in positive:
+        if values[name] <= 0:
+            raise ModelError(f"{origin}: {name} must be positive, not {values[name]}")
+    if not 0 <= values["xfmr.k"] < 1:
+        raise ModelError(f"{origin}: xfmr.k must lie in [0, 1), not {values['xfmr.k']}")
+
+    def transistor(device):
+        def matrix(kind):
+            return np.array([[values[f"{device}.{kind}.{row}{column}"] for column in TERMINALS]
+                             for row in TERMINALS])
+        return Transistor(matrix("g"), matrix("c"), values[f"{device}.noise"])
+
+    return Amplifier(
+        freq=values["freq"], temp_c=values["temp_c"], rs=values["rs"], load=values["load"],
+        m1=transistor("m1"), m2=transistor("m2"), m3=transistor("m3"), m4=transistor("m4"),
+        **{name: values[name] for name in SCALAR_NAMES[4:]},
+        **{name: values[name] for name in PASSIVE_NAMES},
+        transformer=Transformer(**{name: values[f"xfmr.{name}"] for name in TRANSFORMER_NAMES}),
+        parasitics=parasitics,
+    )
+
+
+def format_parameters(amp, title="Model parameters"):
+    lines = [f"# {title}"]
+    lines += [f"{name} = {float(getattr(amp, name))!r}" for name in SCALAR_NAMES + PASSIVE_NAMES]
+    lines += [f"xfmr.{name} = {float(getattr(amp.transformer, name))!r}" for name in TRANSFORMER_NAMES]
+    for device in TRANSISTOR_NAMES:
+        transistor = getattr(amp, device)
+        for kind, matrix in (("g", transistor.conductance), ("c", transistor.capacitance)):
+            for name, value in zip(matrix_names(device, kind), matrix.flatten()):
+                lines.append(f"{name} = {float(value)!r}")
+        lines.append(f"{device}.noise = {float(transistor.noise)!r}")
+    lines += [f"c.{a}.{b} = {float(farads)!r}" for (a, b), farads in sorted(amp.parasitics.items())]
+    return "\n".join(lines) + "\n"
+
+
+def read_parameters(path):
+    try:
+        with open(path, encoding="ascii") as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise ModelError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: cannot read: {error}") from None
+    return parse_parameters(text, str(path))
+
+
+# Figures
+
+def figures(amp):
+    result = {
+        "gain_db": gain_db(amp),
+        "nf_db": nf_db(amp),
+        "iip3_dbm": iip3_dbm(amp),
+        "iip3_m1_dbm": iip3_dbm(amp, ("m1",)),
+        "iip3_buffer_dbm": iip3_dbm(amp, ("m3",)),
+    }
+    result.update({f"budget_{name}_db": value for name, value in gain_budget(amp).items()})
+    result.update({f"share_{name}_pct": value for name, value in noise_shares(amp).items()})
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="veetra.model",
+                                     description="Print the model's figures from a parameters file.")
+    parser.add_argument("parameters", metavar="FILE", help="name = value lines")
+    args = parser.parse_args(argv)
+    try:
+        result = figures(read_parameters(args.parameters))
+    except ModelError as error:
+        parser.exit(1, f"{parser.prog}: error: {error}\n")
+    for name, value in result.items():
+        sys.stdout.write(f"{name} = {value:.6g}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
