@@ -274,11 +274,6 @@ def source_response(amp, freq):
     return amplifier_network(amp, freq).solve({"rfin": 1 / amp.rs})
 
 
-def channel_response(amp, freq):
-    """Node voltages for 1 A injected along M1's channel, drain to source."""
-    return amplifier_network(amp, freq).solve({"d1": -1.0, "src": 1.0})
-
-
 def gate_source(voltages):
     return voltages["g1"] - voltages["src"]
 
@@ -422,17 +417,17 @@ def third_order_product(amp, device):
     """
     leaves, enters, gate, source = NONLINEAR[device]
     gm2, gm3 = getattr(amp, f"{device}_gm2"), getattr(amp, f"{device}_gm3")
-
-    def response(freq, injections):
-        voltages = amplifier_network(amp, freq).solve(injections)
-        return voltages, voltages.get(gate, 0) - voltages.get(source, 0)
-
     channel = {leaves: -1.0, enters: 1.0}
-    _, beat = response(SPACING, channel)
-    _, second = response(2 * amp.freq, channel)
-    along, _ = response(amp.freq, channel)
-    _, a_gs = response(amp.freq, {"rfin": 1 / amp.rs})
-    return along["out"] * effective_gm3(gm2, gm3, beat, second) * abs(a_gs) ** 2 * a_gs
+
+    def vgs_along_channel(freq):
+        net = amplifier_network(amp, freq)
+        return net.between(net.solve(channel), gate, source)
+
+    net = amplifier_network(amp, amp.freq)
+    along = net.solve(channel)
+    a_gs = net.between(net.solve({"rfin": 1 / amp.rs}), gate, source)
+    gm3_eff = effective_gm3(gm2, gm3, vgs_along_channel(SPACING), vgs_along_channel(2 * amp.freq))
+    return along["out"] * gm3_eff * abs(a_gs) ** 2 * a_gs
 
 
 def iip3_dbm(amp, devices=tuple(NONLINEAR)):

@@ -1,11 +1,11 @@
 """Model bench: the model's parameters from the cells at one corner, its figures, and the transistors' beside them.
 
-Three ngspice runs share the corner's header and the cells' netlist. The
+Two ngspice runs share the corner's header and the cells' netlist. The
 amplifier run gives the operating point, the gain at 2.44 GHz and the noise
 figure from .noise. The fixture run places each block's devices alone, their
 nets held at the operating point by sources, and reads their admittances,
-their noise currents and M1's drain current against its gate voltage. The
-wiring capacitance comes from the netlist's own capacitors.
+their noise currents and the drain currents of M1 and M3 against their gate
+voltages. The wiring capacitance comes from the netlist's own capacitors.
 """
 
 import math
