@@ -11,9 +11,9 @@ PYTHON_EXE ?= python3
 XFMR_ARGS := --freq 2.44e9 --inductance 5n --ratio 0.579 --k 0.25 --q 10 --tank-q 3.5
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LAYOUT_CELLS := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+LAYOUT_CELLS := $(filter-out draw resistance,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlists layout pictures xfmr rtl build benches crossings two-tone sequencer flow datasheet check test signoff clean
+.PHONY: all deps netlists layout estimated pictures xfmr rtl build benches crossings two-tone sequencer flow datasheet check test signoff clean
 
 all: build benches
 
@@ -23,7 +23,7 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
-build: deps netlists layout xfmr rtl
+build: deps netlists layout estimated xfmr rtl
 
 netlists: $(NETLISTS)
 
@@ -35,16 +35,33 @@ build/xschem/%.spice: xschem/%.sch
 	test -s $@
 
 # Each drawn cell is one Magic script, with the drawing helpers of
-# layout/draw.tcl, run in build/layout, where it saves
+# layout/draw.tcl and the estimate helpers of layout/resistance.tcl, run in
+# build/layout, where it saves
 # CELL.mag with its kit devices and writes CELL.gds. Magic exits 0 after an
 # error in the script, so a missing output is what fails the build.
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds build/layout/%.mag: layout/%.tcl layout/draw.tcl
+build/layout/%.gds build/layout/%.mag: layout/%.tcl layout/draw.tcl layout/resistance.tcl
 	mkdir -p build/layout
 	rm -f build/layout/$*.gds build/layout/$*.mag
 	cd build/layout && { magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
 	    && test -s $*.gds && test -s $*.mag; } || { tail -20 $*.log; exit 1; }
+
+# Estimated netlists: Magic's capacitance-only extraction of each drawn cell
+# with the gate, contact and route resistance of its .res, which the cell's
+# script writes, inserted as ideal resistors. The configurations name these
+# netlists as extracted, and signoff extract copies that file in place of
+# extracting, so the extraction empties the variable that names it.
+estimated: $(LAYOUT_CELLS:%=build/estimated/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $* -D estimated= --to build/extracted > build/layout/$*.extract.log 2>&1 \
+	    || { tail -20 build/layout/$*.extract.log; exit 1; }
+	test -s $@
+
+# The cell's script writes its .res with its .gds
+build/estimated/%.spice: build/extracted/%.spice build/layout/%.gds veetra/resistance.py
+	$(PYTHON) -m veetra.resistance build/extracted/$*.spice build/layout/$*.res --cell $* --out $@
 
 pictures: layout
 	mkdir -p doc/layout
@@ -84,9 +101,10 @@ benches: build
 crossings: build
 	$(PYTHON) -m veetra.crossings
 
-# Typical-corner two-tone transient on the extracted cells, outside CI; writes doc/linearity.rst
+# Two-tone transient on the extracted cells at CORNERS (tt and ss_cold unless given), outside CI;
+# writes doc/linearity.rst from every corner's record in build/two_tone/
 two-tone: build
-	$(PYTHON) -m veetra.twotone
+	$(PYTHON) -m veetra.twotone $(if $(CORNERS),--corners $(CORNERS))
 
 # The sequencer's testbench and reset test in Icarus
 sequencer:

@@ -16,12 +16,18 @@ xbuffer tank out vbs vdda_buffer vssa lna_buffer
 
 * Inverting connection: the secondary's dot end (s1) is grounded, so the drain
 * current induced in the source winding cancels the input capacitance.
-xxfmr vdda_stage tank vssa src lna_xfmr
+xxfmr pri_supply tank_winding sec_return src_winding lna_xfmr
 
-* Routes between the cells and to the transformer's terminals, estimated as
-* wire loads until the top level is drawn: tank and src run about 100 um on
-* met4 and met3 to the windings' terminals, vg from the bias and fast-charge
-* cells to the stage, out from the buffer to the pin.
+* Routes between the cells and to the transformer's terminals, estimated
+* until the top level is drawn. The four winding ends run about 100 um on
+* metal5, 20 um wide, to the stage's pads: 5 squares, 0.14 ohm at typical,
+* written with the kit's metal5 sheet parameter so that it follows the res
+* corner. vg runs from the bias and fast-charge cells to the stage, out from
+* the buffer to the pin.
+Rr_tank tank tank_winding {5*rm5} tc1=3.5e-3
+Rr_src src src_winding {5*rm5} tc1=3.5e-3
+Rr_return sec_return vssa {5*rm5} tc1=3.5e-3
+Rr_supply pri_supply vdda_stage {5*rm5} tc1=3.5e-3
 Cr_tank tank vssa 30f
 Cr_src src vssa 20f
 Cr_vg vg vssa 10f

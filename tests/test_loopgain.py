@@ -232,6 +232,18 @@ def test_break_goes_on_follower_gate():
     assert text.count("x_loop") == 2
 
 
+
+def test_break_goes_where_the_gate_line_leaves_x():
+    # The follower's gate sits behind an estimate, so the estimate's x end
+    # moves onto the break and the fingers keep their own node
+    text = loopgain.insert_break((CASES / "loopgain_bias_estimated.spice").read_text())
+    lines = text.splitlines()
+    assert "Rmf_x x_loop x_mf 20 tc1=0.000514" in lines
+    assert "XXMf vdda_mf x_mf vb vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=4" in lines
+    assert "XXMx vb x d1r vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1" in lines
+    assert lines[-3:-1] == ["Vbrk x_loop x dc 0 ac 0", "Ibrk 0 x dc 0 ac 0"]
+    assert text.count("x_loop") == 2
+
 def test_follower_with_quoted_junction_formulas():
     # xschem writes the kit's junction formulas as quoted expressions with spaces
     quoted = ("XMf vdda x vb vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=4 "

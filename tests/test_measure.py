@@ -424,7 +424,7 @@ NOISE_TERMS = {
     "onoise_r.xdut.xcore.xstage.x3.rbody": 1.5,
     "onoise_r.xdut.xcore.xstage.x3.rhead": 0.5,
     "onoise_r.xdut.xcore.xxfmr.rpri": 1.0,
-    "onoise_r.xdut.xcore.xstage.x6.rsky130_fd_pr__res_generic_po": 0.5,
+    "onoise_r.xdut.xcore.xbias.x13.rbody": 0.5,
     "onoise.m.xdut.xcore.xbuffer.x0.msky130_fd_pr__nfet_01v8": 0.6,
     "onoise.m.xdut.xcore.xbuffer.x1.msky130_fd_pr__nfet_01v8": 0.4,
     "onoise.m.xdut.xcore.xstage.x4.msky130_fd_pr__nfet_01v8": 0.2,
@@ -452,8 +452,35 @@ def test_noise_shares_of_renumbered_devices(tmp_path):
     write_noise_devices(tmp_path / "devices.txt", NOISE_TERMS)
     shares = measure.noise_shares(tmp_path / "devices.txt", CASES / "noise_cells.spice", 2.44e9)
     assert shares == pytest.approx({
-        "share_m1_pct": 40, "share_m2_pct": 10, "share_rq_pct": 20, "share_rg_pct": 5,
-        "share_windings_pct": 10, "share_buffer_pct": 10, "share_rest_pct": 5})
+        "share_m1_pct": 40, "share_m2_pct": 10, "share_rq_pct": 20,
+        "share_windings_pct": 10, "share_buffer_pct": 10, "share_rest_pct": 10,
+        "share_estimates_pct": 0})
+
+
+ESTIMATE_TERMS = {
+    "onoise_r.xdut.xcore.xstage.rm1_vg": 1.0,
+    "onoise_r.xdut.xcore.xstage.rm1_vssa": 0.5,
+    "onoise_r.xdut.xcore.xbuffer.rm3_tank": 0.5,
+}
+
+
+def test_noise_shares_with_resistance_estimates(tmp_path):
+    # The estimates come to 2 of 12, the buffer's one among them; M1 and M2
+    # are found on their moved nets
+    write_noise_devices(tmp_path / "devices.txt", {**NOISE_TERMS, **ESTIMATE_TERMS})
+    shares = measure.noise_shares(tmp_path / "devices.txt", CASES / "noise_cells_estimated.spice", 2.44e9)
+    assert shares == pytest.approx({
+        "share_m1_pct": 400 / 12, "share_m2_pct": 100 / 12, "share_rq_pct": 200 / 12,
+        "share_windings_pct": 100 / 12, "share_buffer_pct": 100 / 12,
+        "share_rest_pct": 100 / 12, "share_estimates_pct": 200 / 12})
+    assert sum(shares.values()) == pytest.approx(100)
+
+
+def test_wire_resistor_is_no_estimate(tmp_path):
+    write_noise_devices(tmp_path / "devices.txt", {**NOISE_TERMS, "onoise_r.xdut.xcore.xstage.rw9": 2.0})
+    shares = measure.noise_shares(tmp_path / "devices.txt", CASES / "noise_cells_estimated.spice", 2.44e9)
+    assert shares["share_estimates_pct"] == 0
+    assert shares["share_rest_pct"] == pytest.approx(300 / 12)
 
 
 def test_noise_shares_need_the_terms_to_add_up(tmp_path):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from veetra import model, model_bench
-from veetra.model import GROUND, ModelError, Network, Transistor
+from veetra.model import GROUND, Estimate, ModelError, Network, Transistor
 
 CASES = Path(__file__).parent / "cases"
 PARAMETERS = CASES / "model_parameters_tt.txt"
@@ -131,6 +131,97 @@ def test_resistor_noise_rises_with_temperature():
         (85 + model.KELVIN) / (25 + model.KELVIN))
 
 
+# Resistance estimates
+
+def without_wiring_at(amp, node):
+    return dataclasses.replace(amp, parasitics={pair: farads for pair, farads in amp.parasitics.items()
+                                                if node not in pair})
+
+
+def test_estimate_in_series_with_the_source_adds_r_over_rs():
+    # In series with the source's own resistance it reaches the output as the
+    # source does, so its F - 1 is R / Rs at T / T0
+    amp = without_wiring_at(amplifier(), "rfin")
+    moved = dataclasses.replace(amp, placement={"cc": ("rfin_x", "vg")},
+                                estimates=(Estimate("rin", "rfin", "rfin_x", 5.0),))
+    terms = model.noise_terms(moved)
+    assert terms["rin"] == pytest.approx(5.0 / 50.0 * (25 + model.KELVIN) / model.T0, rel=1e-9)
+    shares = model.noise_shares(moved)
+    assert shares["estimates"] == pytest.approx(100 * terms["rin"] / sum(terms.values()))
+    assert sum(shares.values()) == pytest.approx(100.0)
+
+
+def test_vanishing_estimate_changes_nothing():
+    amp = amplifier()
+    moved = dataclasses.replace(amp, placement={"m1": ("d1", "vg_m1", "src", GROUND)},
+                                estimates=(Estimate("rm1_vg", "vg", "vg_m1", 1e-6),))
+    assert model.gain_db(moved) == pytest.approx(model.gain_db(amp), abs=1e-6)
+    assert model.nf_db(moved) == pytest.approx(model.nf_db(amp), abs=1e-6)
+    assert model.gain_budget(moved) == pytest.approx(model.gain_budget(amp), abs=1e-6)
+
+
+def test_gate_estimate_raises_the_noise_figure():
+    amp = amplifier()
+    moved = dataclasses.replace(amp, placement={"m1": ("d1", "vg_m1", "src", GROUND)},
+                                estimates=(Estimate("rm1_vg", "vg", "vg_m1", 10.0),))
+    assert model.nf_db(moved) > model.nf_db(amp) + 0.05
+
+
+def test_body_terminal_drives_the_drain():
+    # gmb 5 mS from a body held at 1 V into 1 kohm gives -5 V
+    gmb = 5e-3
+    conductance = np.zeros((4, 4))
+    conductance[0, 3], conductance[2, 3] = gmb, -gmb
+    body = Transistor(conductance, np.zeros((4, 4)))
+    assert body.terminals == 4
+    net = Network(2 * math.pi * 1e9, nodes=("bulk", "drain"))
+    net.resistor("bulk", GROUND, 1.0)
+    net.resistor("drain", GROUND, 1e3)
+    net.transistor("drain", GROUND, GROUND, body, "bulk")
+    assert net.solve({"bulk": 1.0})["drain"] == pytest.approx(-5.0)
+
+
+def test_body_off_ground_needs_a_body_terminal():
+    amp = amplifier()
+    with pytest.raises(ModelError, match="no body terminal"):
+        dataclasses.replace(amp, placement={"m1": ("d1", "vg", "src", "vssa_m1")})
+    with pytest.raises(ModelError, match="conductance and capacitance differ"):
+        Transistor(np.zeros((4, 4)), np.zeros((3, 3)))
+
+
+def test_estimates_read_back_unchanged():
+    amp = amplifier()
+    padded = np.zeros((4, 4))
+    padded[:3, :3] = amp.m1.conductance
+    padded[3, 3] = 1e-4
+    capacitance = np.zeros((4, 4))
+    capacitance[:3, :3] = amp.m1.capacitance
+    moved = dataclasses.replace(
+        amp, m1=Transistor(padded, capacitance, amp.m1.noise),
+        placement={"m1": ("d1", "vg_m1", "src", "vssa_m1")},
+        estimates=(Estimate("rm1_vg", "vg", "vg_m1", 8.5), Estimate("rm1_vssa", GROUND, "vssa_m1", 15.0)))
+    text = model.format_parameters(moved)
+    assert "node.m1 = d1 vg_m1 src vssa_m1" in text
+    assert "r.rm1_vssa.gnd.vssa_m1 = 15.0" in text
+    again = model.parse_parameters(text)
+    assert again.placement == moved.placement
+    assert again.estimates == moved.estimates
+    assert model.figures(again) == pytest.approx(model.figures(moved))
+    assert model.figures(moved)["share_estimates_pct"] > 0
+
+
+def test_garbled_estimates_fail():
+    text = PARAMETERS.read_text()
+    with pytest.raises(ModelError, match="node.m9 names no device"):
+        model.parse_parameters(text + "node.m9 = d1 vg src gnd\n")
+    with pytest.raises(ModelError, match="does not name an estimate"):
+        model.parse_parameters(text + "r.rm1_vg.vg = 8\n")
+    with pytest.raises(ModelError, match="must be positive"):
+        model.parse_parameters(text + "node.m1 = d1 vg_m1 src gnd\nr.rm1_vg.vg.vg_m1 = -8\n")
+    with pytest.raises(ModelError, match="body terminal but lacks m1.g.gb"):
+        model.parse_parameters(text + "m1.g.db = 1e-3\n")
+
+
 # Parameters file
 
 def test_parameters_read_back_unchanged():
@@ -162,8 +253,8 @@ def test_unknown_parameter_fails():
 
 
 def test_negative_resistance_fails():
-    text = PARAMETERS.read_text().replace("rg = ", "rg = -", 1)
-    with pytest.raises(ModelError, match="rg must be positive"):
+    text = PARAMETERS.read_text().replace("rq = ", "rq = -", 1)
+    with pytest.raises(ModelError, match="rq must be positive"):
         model.parse_parameters(text)
 
 
@@ -202,10 +293,9 @@ def test_main_fails_on_a_garbled_file(tmp_path, capsys):
 STAGE = """\
 .subckt lna_stage rfin vg vcas tank src en vdda vssa
 X0 vg rfin sky130_fd_pr__cap_mim_m3_1 l=28.5 w=28.5
-X1 d1 g1 src vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15
-X2 src g1 d1 vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X1 d1 vg src vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X2 src vg d1 vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15
 X3 tank vcas d1 vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15
-X4 vg g1 sky130_fd_pr__res_generic_po w=13.25 l=1.65
 Cw0 d1 src 1.2e-13
 Cw1 vg vdda 2f
 .ends
@@ -228,13 +318,75 @@ def body(text, cell):
 
 
 def test_transistor_fingers_either_way_round():
-    found = model_bench.transistor_lines(body(STAGE, "lna_stage"), ("d1", "g1", "src"), "lna_stage", "m1")
+    found = model_bench.transistor_lines(body(STAGE, "lna_stage"), ("d1", "vg", "src"), "lna_stage", "m1")
     assert [line.split()[0] for line in found] == ["X1", "X2"]
 
 
 def test_missing_transistor_fails():
     with pytest.raises(model_bench.BenchError, match="reads as M2"):
         model_bench.transistor_lines(body(STAGE, "lna_stage"), ("tank", "vbs", "d1"), "lna_stage", "m2")
+
+
+STAGE_ESTIMATED = """\
+.subckt lna_stage rfin vg vcas tank src en vdda vssa
+X0 vg rfin sky130_fd_pr__cap_mim_m3_1 l=28.5 w=28.5
+X1 d1_m1 vg_m1 src_m1 vssa_m1 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X2 src_m1 vg_m1 d1_m1 vssa_m1 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X3 tank vcas d1 vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X5 vg src sky130_fd_pr__cap_mim_m3_1 l=12 w=12
+X6 tank vdda sky130_fd_pr__cap_mim_m3_1 l=8 w=8
+X7 vcas vssa sky130_fd_pr__cap_mim_m3_1 l=22.5 w=22.5
+X8 vdda tank vssa sky130_fd_pr__res_high_po_5p73 l=8
+Rm1_vg vg vg_m1 8.24 tc1=0.000514
+Rm1_src src src_m1 1.87 tc1=0.003161
+Rm1_d1 d1 d1_m1 0.68 tc1=0.0002254
+Rm1_vssa vssa vssa_m1 14.6 tc1=0.000525
+.ends
+"""
+
+
+BUFFER = """\
+.subckt lna_buffer tank out vbs vdda vssa
+X0 vdda tank out vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X1 out vbs vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=1
+.ends
+"""
+
+
+def test_moved_fingers_found_on_their_nets():
+    cell = model_bench.Cell("lna_stage", body(STAGE_ESTIMATED, "lna_stage"))
+    found = model_bench.transistor_lines(cell.body, ("d1", "vg", "src"), "lna_stage", "m1", cell.bases)
+    assert [line.split()[0] for line in found] == ["X1", "X2"]
+    assert model_bench.transistor_nodes(found, ("d1", "vg", "src"), cell, "m1") == (
+        "d1_m1", "vg_m1", "src_m1", "vssa_m1")
+    assert [cell.model_node(node) for node in ("d1_m1", "d1", "vssa", "vdda")] == ["d1_m1", "d1", GROUND, GROUND]
+    assert model_bench.base_line(found[1], cell.bases) == "X2 src vg d1 vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15"
+
+
+def test_fingers_on_different_nodes_fail():
+    text = STAGE_ESTIMATED.replace("X2 src_m1 vg_m1", "X2 src vg_m1")
+    cell = model_bench.Cell("lna_stage", body(text, "lna_stage"))
+    found = model_bench.transistor_lines(cell.body, ("d1", "vg", "src"), "lna_stage", "m1", cell.bases)
+    with pytest.raises(model_bench.BenchError, match="source on 2 nodes"):
+        model_bench.transistor_nodes(found, ("d1", "vg", "src"), cell, "m1")
+
+
+def test_fixture_holds_a_moved_body_and_reads_each_estimate():
+    cells = {name: model_bench.Cell(name, body(text, name) if text else [])
+             for name, text in (("lna_stage", STAGE_ESTIMATED), ("lna_buffer", BUFFER),
+                                ("lna_bias", BIAS), ("lna_fastcharge", ""))}
+    ports = {"lna_stage": model_bench.subckt_ports(STAGE_ESTIMATED, "lna_stage"),
+             "lna_buffer": model_bench.subckt_ports(BUFFER, "lna_buffer"),
+             "lna_bias": model_bench.subckt_ports(BIAS, "lna_bias"), "lna_fastcharge": []}
+    volts = {name: 0.5 for name in model_bench.operating_nets(cells)}
+    fixture = model_bench.fixture_deck("header.spice", cells, ports, volts, 1.8)
+    assert fixture.groups["m1"] == ("d1", "vg", "src", "vssa")
+    assert fixture.groups["m2"] == ("tank", "vcas", "d1")
+    assert "vm1_vssa m1_vssa 0 dc 0.5 ac 0" in fixture.deck
+    assert fixture.placement["m1"] == ("d1_m1", "vg_m1", "src_m1", "vssa_m1")
+    assert sorted(fixture.estimates) == ["erm1_d1", "erm1_src", "erm1_vg", "erm1_vssa"]
+    assert "Rm1_vssa vssa vssa_m1 14.6 tc1=0.000525" in fixture.deck
+    assert "print" in fixture.deck and "fixture_ac_3.txt" in fixture.deck
 
 
 def test_bias_resistor_followed_through_its_inner_net():

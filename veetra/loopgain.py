@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from veetra import measure
+from veetra.resistance import ResistanceError, base_nets, estimates
 
 CELL = "lna_bias"
 GATE = "x"
@@ -179,17 +180,36 @@ def insert_break(text):
     if BREAK_NODE in nets:
         raise LoopGainError(f"{CELL} already has a net {BREAK_NODE}")
 
+    # Terminals moved behind a resistance estimate count as the net it hangs from
+    try:
+        found = estimates([lines[k] for k in body if not lines[k].lstrip().startswith("*")])
+        bases = base_nets(found)
+    except ResistanceError as error:
+        raise LoopGainError(f"{CELL}: {error}") from None
+
+    def base(node):
+        return bases.get(node.lower(), node.lower())
+
     # An extracted follower is one device a finger, some with drain and source swapped
-    followers = [k for k in body if (nodes := terminals(lines[k])) and nodes[1].lower() == GATE
-                 and {nodes[0].lower(), nodes[2].lower()} == {DRAIN, SOURCE}]
+    followers = [k for k in body if (nodes := terminals(lines[k])) and base(nodes[1]) == GATE
+                 and {base(nodes[0]), base(nodes[2])} == {DRAIN, SOURCE}]
     if not followers:
         raise LoopGainError(f"{CELL} has no device with gate {GATE} between {DRAIN} and {SOURCE}, "
                             f"found none")
 
+    # The break goes where the gate line leaves x: at the fingers, or at the
+    # estimate that the fingers' gates sit behind
+    behind = {terminals(lines[k])[1].lower() for k in followers} - {GATE}
     for follower in followers:
         fields = lines[follower].split()
-        fields[2] = BREAK_NODE
-        lines[follower] = " ".join(fields)
+        if fields[2].lower() == GATE:
+            fields[2] = BREAK_NODE
+            lines[follower] = " ".join(fields)
+    for k in body:
+        fields = lines[k].split()
+        if len(fields) >= 3 and fields[0].lower() in {e.name for e in found if e.node in behind}:
+            fields[1] = BREAK_NODE
+            lines[k] = " ".join(fields)
     lines[end:end] = [f"Vbrk {BREAK_NODE} {GATE} dc 0 ac 0", f"Ibrk 0 {GATE} dc 0 ac 0"]
     return "\n".join(lines) + "\n"
 

@@ -8,6 +8,7 @@ import numpy as np
 import skrf
 from scipy.constants import k as BOLTZMANN
 
+from veetra.resistance import ResistanceError, base_nets, estimates, logical_lines
 from veetra.units import Parser, argument_value
 
 T0 = 290.0
@@ -181,24 +182,18 @@ def noise_figure_db(onoise, h, rs, temperature=T0):
 # Noise budget
 
 # Blocks of the added output noise, and the cell instances of lna_core that hold them
-NOISE_BLOCKS = ("m1", "m2", "rq", "rg", "windings", "buffer", "rest")
+NOISE_BLOCKS = ("m1", "m2", "rq", "windings", "buffer", "rest")
 STAGE = "xstage"
 BUFFER = "xbuffer"
 TRANSFORMER = "xxfmr"
+CELLS = {"xstage": "lna_stage", "xbias": "lna_bias", "xfastcharge": "lna_fastcharge", "xbuffer": "lna_buffer"}
+
+# The gate, contact and route resistance estimates of every cell, wherever they sit
+ESTIMATES = "estimates"
+SHARE_BLOCKS = NOISE_BLOCKS + (ESTIMATES,)
 
 # Relative slack on the device terms adding up to the output noise
 NOISE_SUM_TOLERANCE = 1e-3
-
-
-def logical_lines(text):
-    """SPICE lines with their + continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
 
 
 def netlist_lines(path):
@@ -234,20 +229,33 @@ def device_nets(line):
     return fields[0].lower(), [net.lower() for net in fields[1:models[0]]], fields[models[0]].lower()
 
 
+def cell_estimates(lines, path):
+    try:
+        found = estimates(lines)
+        return found, base_nets(found)
+    except ResistanceError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
 def stage_roles(path):
     """Block of each device of lna_stage, by its nets.
 
-    M1 runs between d1 and src, M2 between d1 and tank, Rq between tank and
-    vdda, and Rg between vg and M1's gates. This holds for the schematic and for
+    M1 runs between d1 and src, M2 between d1 and tank and Rq between tank and
+    vdda. This holds for the schematic and for
     the extracted netlist, whose devices are renumbered and may have drain and
-    source swapped, but keep the net names.
+    source swapped, but keep the net names. A terminal moved behind a
+    resistance estimate counts as the net the estimate hangs from, and the
+    estimates themselves are their own block.
     """
-    roles = {}
-    for line in subckt_body(netlist_lines(path), "lna_stage", path):
+    lines = subckt_body(netlist_lines(path), "lna_stage", path)
+    found, bases = cell_estimates(lines, path)
+    roles = {estimate.name: ESTIMATES for estimate in found}
+    for line in lines:
         device = device_nets(line)
         if device is None:
             continue
         name, nets, model = device
+        nets = [bases.get(net, net) for net in nets]
         if "fet" in model and len(nets) == 4:
             sides = {nets[0], nets[2]}
             if sides == {"d1", "src"}:
@@ -256,11 +264,22 @@ def stage_roles(path):
                 roles[name] = "m2"
         elif "res" in model and set(nets[:2]) == {"tank", "vdda"}:
             roles[name] = "rq"
-        elif "res" in model and "vg" in nets[:2] and "src" not in nets[:2]:
-            roles[name] = "rg"
-    for role in ("m1", "m2", "rq", "rg"):
+    for role in ("m1", "m2", "rq"):
         if role not in roles.values():
             raise MeasureError(f"{path}: lna_stage has no device that reads as {role.upper()}")
+    return roles
+
+
+def netlist_roles(path):
+    """Roles of lna_stage's devices, and the estimates of every cell, by cell."""
+    lines = netlist_lines(path)
+    roles = {"lna_stage": stage_roles(path)}
+    for cell in CELLS.values():
+        if cell == "lna_stage":
+            continue
+        defined = any(line.lower().split()[:2] == [".subckt", cell] for line in lines)
+        body = subckt_body(lines, cell, path) if defined else []
+        roles[cell] = {estimate.name: ESTIMATES for estimate in cell_estimates(body, path)[0]}
     return roles
 
 
@@ -277,12 +296,14 @@ def device_terms(names):
 def block_of(term, roles):
     path = term.split(".")[1:]
     for k, segment in enumerate(path[:-1]):
+        if segment in CELLS and roles.get(CELLS[segment], {}).get(path[k + 1]) == ESTIMATES:
+            return ESTIMATES
         if segment == TRANSFORMER:
             return "windings"
         if segment == BUFFER:
             return "buffer"
         if segment == STAGE:
-            return roles.get(path[k + 1], "rest")
+            return roles.get(CELLS[STAGE], {}).get(path[k + 1], "rest")
     return "rest"
 
 
@@ -298,15 +319,15 @@ def noise_shares(devices_path, netlist_path, freq):
     if not terms:
         raise MeasureError(f"{devices_path}: no device noise terms; run noise with a summary")
 
-    roles = stage_roles(netlist_path)
-    power = dict.fromkeys(NOISE_BLOCKS, 0.0)
+    roles = netlist_roles(netlist_path)
+    power = dict.fromkeys(SHARE_BLOCKS, 0.0)
     for term in terms:
         values = vector(data, devices_path, term, complex_values=False)
         power[block_of(term, roles)] += value_at(scale, values ** 2, freq)
     if abs(sum(power.values()) - total) > NOISE_SUM_TOLERANCE * total:
         raise MeasureError(f"{devices_path}: the device terms add up to {sum(power.values()):.4g} "
                            f"V^2/Hz, not the output noise {total:.4g}")
-    return {f"share_{block}_pct": 100 * power[block] / total for block in NOISE_BLOCKS}
+    return {f"share_{block}_pct": 100 * power[block] / total for block in SHARE_BLOCKS}
 
 
 # Picking from a sweep
@@ -618,9 +639,14 @@ def main(argv=None):
                 raise MeasureError(f"{name} is {number}")
     except MeasureError as error:
         command_line.exit(1, f"{command_line.prog}: error: {error}\n")
+    write_figures(result)
+    return 0
+
+
+def write_figures(result):
+    """name = number lines, as the sign-off reads a bench's figures."""
     for name, number in result.items():
         sys.stdout.write(f"{name} = {number:.6g}\n")
-    return 0
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """Gain, noise figure and IIP3 of the Veetra LNA from the parameters of its blocks.
 
 The amplifier is written as its small-signal circuit at one frequency: the
-50 ohm source, Cc, the gate line with Cex, Rg and the bias resistor, M1 and M2
+50 ohm source, Cc, the gate line with Cex and the bias resistor, M1 and M2
 as the stage, the tank (Rq, Ct and the primary), the transformer as Long's
 compact model, the source follower and the 200 fF load. Every node obeys
 Kirchhoff's current law, Y v = i, and the figures come from the transfer of
@@ -11,10 +11,16 @@ Each transistor enters with its bulk on ground as y = G + jwC on its drain,
 gate and source, the conductances (gm, gds, gmb) and the charge model's
 transcapacitances at the operating point, and with the noise current of its
 channel. M1 adds the second and third derivatives of its drain current.
+
+The gate, contact and route resistance estimates of the drawn cells enter as
+resistors with their thermal noise, each between the net it hangs from and a
+node of its own, where the devices' moved terminals sit. A transistor whose
+body is moved off ground carries a fourth terminal.
 """
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass, field, fields
 
@@ -25,10 +31,26 @@ T0 = 290.0
 KELVIN = 273.15
 
 GROUND = "gnd"
-NODES = ("rfin", "vg", "g1", "src", "d1", "tank", "vcas", "out",
+NODES = ("rfin", "vg", "src", "d1", "tank", "vcas", "out",
          "pri", "sec", "sub_tank", "sub_src")
-TERMINALS = ("d", "g", "s")
-NOISE_BLOCKS = ("m1", "m2", "rq", "rg", "windings", "buffer", "rest")
+TERMINALS = ("d", "g", "s", "b")
+NOISE_BLOCKS = ("m1", "m2", "rq", "windings", "buffer", "rest", "estimates")
+
+# Where each device sits when no estimate moves it: (d, g, s, b) of a
+# transistor, the two ends of a passive
+PLACEMENT = {
+    "m1": ("d1", "vg", "src", GROUND),
+    "m2": ("tank", "vcas", "d1", GROUND),
+    "m3": (GROUND, "tank", "out", GROUND),
+    "m4": ("out", GROUND, GROUND, GROUND),
+    "cc": ("rfin", "vg"),
+    "cex": ("vg", "src"),
+    "ct": ("tank", GROUND),
+    "ccas": ("vcas", GROUND),
+    "rq": ("tank", GROUND),
+    "rf": ("vg", GROUND),
+}
+NODE_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 # Two tones at f and f + SPACING, so the beat at SPACING and the second harmonic
 # at 2f feed back into M1's third-order product at 2f - (f + SPACING)
@@ -43,7 +65,7 @@ class ModelError(Exception):
 
 @dataclass(frozen=True)
 class Transistor:
-    """Small-signal transistor, bulk on ground: y = G + jwC on (d, g, s).
+    """Small-signal transistor: y = G + jwC on (d, g, s), bulk on ground, or on (d, g, s, b).
 
     Row k, column j is the current into terminal k for a volt on terminal j.
     noise is the drain-to-source noise current density in A^2/Hz.
@@ -53,11 +75,15 @@ class Transistor:
     noise: float = 0.0
 
     def __post_init__(self):
+        shapes = set()
         for name in ("conductance", "capacitance"):
             matrix = np.asarray(getattr(self, name), dtype=float)
-            if matrix.shape != (3, 3) or not np.all(np.isfinite(matrix)):
-                raise ModelError(f"a transistor's {name} must be a finite 3 x 3 matrix")
+            if matrix.shape not in ((3, 3), (4, 4)) or not np.all(np.isfinite(matrix)):
+                raise ModelError(f"a transistor's {name} must be a finite 3 x 3 or 4 x 4 matrix")
+            shapes.add(matrix.shape)
             object.__setattr__(self, name, matrix)
+        if len(shapes) != 1:
+            raise ModelError("a transistor's conductance and capacitance differ in size")
         if not (math.isfinite(self.noise) and self.noise >= 0):
             raise ModelError(f"a transistor's noise must be finite and not negative, not {self.noise}")
 
@@ -74,6 +100,10 @@ class Transistor:
 
     def admittance(self, omega):
         return self.conductance + 1j * omega * self.capacitance
+
+    @property
+    def terminals(self):
+        return len(self.conductance)
 
     @property
     def gm(self):
@@ -127,6 +157,21 @@ class Transformer:
 
 
 @dataclass(frozen=True)
+class Estimate:
+    """A resistance estimate of a drawn cell, ohms at the corner's temperature."""
+    name: str
+    a: str
+    b: str
+    ohms: float
+
+    def __post_init__(self):
+        if not (math.isfinite(self.ohms) and self.ohms > 0):
+            raise ModelError(f"estimate {self.name} must be a positive resistance, not {self.ohms}")
+        if self.a == self.b:
+            raise ModelError(f"estimate {self.name} has both ends on {self.a}")
+
+
+@dataclass(frozen=True)
 class Amplifier:
     """Every parameter of the model at one corner, in SI units."""
     freq: float
@@ -146,14 +191,48 @@ class Amplifier:
     ct: float
     ccas: float
     rq: float
-    rg: float
     rf: float
     transformer: Transformer
     parasitics: dict = field(default_factory=dict)
+    placement: dict = field(default_factory=dict)
+    estimates: tuple = ()
+
+    def __post_init__(self):
+        unknown = sorted(set(self.placement) - set(PLACEMENT))
+        if unknown:
+            raise ModelError(f"placement of unknown devices: {', '.join(unknown)}")
+        for name, nodes in self.placement.items():
+            if len(nodes) != len(PLACEMENT[name]):
+                raise ModelError(f"{name} sits on {len(nodes)} nodes, not {len(PLACEMENT[name])}")
+        for device in TRANSISTOR_NAMES:
+            if self.at(device)[3] != GROUND and getattr(self, device).terminals != 4:
+                raise ModelError(f"{device.upper()}'s body sits on {self.at(device)[3]}, "
+                                 f"but its admittance has no body terminal")
+        names = [estimate.name for estimate in self.estimates]
+        if len(set(names)) != len(names):
+            raise ModelError("two estimates share a name")
+        extra = set(self.nodes) - set(NODES) - {GROUND}
+        bad = sorted(node for node in extra if not NODE_NAME.match(node))
+        if bad:
+            raise ModelError(f"node names must be plain lower-case names, not {', '.join(bad)}")
 
     @property
     def kelvin(self):
         return self.temp_c + KELVIN
+
+    def at(self, device):
+        """Nodes of a device: (d, g, s, b) of a transistor, the ends of a passive."""
+        return tuple(self.placement.get(device, PLACEMENT[device]))
+
+    @property
+    def nodes(self):
+        """Every node of the network: the fixed ones, then those of the estimates."""
+        extra = []
+        for nodes in list(self.placement.values()) + [(e.a, e.b) for e in self.estimates]:
+            for node in nodes:
+                if node != GROUND and node not in NODES and node not in extra:
+                    extra.append(node)
+        return NODES + tuple(extra)
 
 
 # Network
@@ -188,8 +267,8 @@ class Network:
     def capacitor(self, a, b, farads):
         self.admittance(a, b, 1j * self.omega * farads)
 
-    def transistor(self, drain, gate, source, device):
-        nodes = [self.node(name) for name in (drain, gate, source)]
+    def transistor(self, drain, gate, source, device, body=GROUND):
+        nodes = [self.node(name) for name in (drain, gate, source, body)[:device.terminals]]
         y = device.admittance(self.omega)
         for k, row in enumerate(nodes):
             for j, column in enumerate(nodes):
@@ -226,24 +305,24 @@ class Network:
 
 def amplifier_network(amp, freq):
     """The amplifier's nodal equations at freq, with its source and load."""
-    net = Network(2 * math.pi * freq)
+    net = Network(2 * math.pi * freq, amp.nodes)
     xfmr = amp.transformer
 
     # Source and input loop
     net.resistor("rfin", GROUND, amp.rs)
-    net.capacitor("rfin", "vg", amp.cc)
-    net.capacitor("vg", "src", amp.cex)
-    net.resistor("vg", "g1", amp.rg)
-    net.resistor("vg", GROUND, amp.rf)
+    net.capacitor(*amp.at("cc"), amp.cc)
+    net.capacitor(*amp.at("cex"), amp.cex)
+    net.resistor(*amp.at("rf"), amp.rf)
 
     # Stage and cascode gate
-    net.transistor("d1", "g1", "src", amp.m1)
-    net.transistor("tank", "vcas", "d1", amp.m2)
-    net.capacitor("vcas", GROUND, amp.ccas)
+    for device in ("m1", "m2"):
+        drain, gate, source, body = amp.at(device)
+        net.transistor(drain, gate, source, getattr(amp, device), body)
+    net.capacitor(*amp.at("ccas"), amp.ccas)
 
     # Tank
-    net.resistor("tank", GROUND, amp.rq)
-    net.capacitor("tank", GROUND, amp.ct)
+    net.resistor(*amp.at("rq"), amp.rq)
+    net.capacitor(*amp.at("ct"), amp.ct)
 
     # Transformer, inverting connection
     net.grounded_inductors("pri", "sec", xfmr.lp, xfmr.ls, xfmr.mutual)
@@ -257,13 +336,16 @@ def amplifier_network(amp, freq):
         net.capacitor(substrate, GROUND, csub)
 
     # Buffer and load; M4's gate and source sit on AC ground
-    net.transistor(GROUND, "tank", "out", amp.m3)
-    net.transistor("out", GROUND, GROUND, amp.m4)
+    for device in ("m3", "m4"):
+        drain, gate, source, body = amp.at(device)
+        net.transistor(drain, gate, source, getattr(amp, device), body)
     net.capacitor("out", GROUND, amp.load)
 
-    # Wiring
+    # Wiring and the resistance estimates
     for (a, b), farads in amp.parasitics.items():
         net.capacitor(a, b, farads)
+    for estimate in amp.estimates:
+        net.resistor(estimate.a, estimate.b, estimate.ohms)
     return net
 
 
@@ -274,8 +356,10 @@ def source_response(amp, freq):
     return amplifier_network(amp, freq).solve({"rfin": 1 / amp.rs})
 
 
-def gate_source(voltages):
-    return voltages["g1"] - voltages["src"]
+def gate_source(amp, voltages):
+    """M1's vgs at its own terminals."""
+    _, gate, source, _ = amp.at("m1")
+    return voltages.get(gate, 0) - voltages.get(source, 0)
 
 
 def gain_db(amp):
@@ -290,7 +374,7 @@ def gain_budget(amp):
     M2, the tank and the transformer's feedback), buffer the load over the tank.
     """
     v = source_response(amp, amp.freq)
-    vgs = gate_source(v)
+    vgs = gate_source(amp, v)
     return {
         "input_loop": 20 * math.log10(abs(2 * vgs)),
         "stage": 20 * math.log10(abs(v["tank"] / vgs)),
@@ -308,19 +392,26 @@ def noise_sources(amp):
     """
     four_kt = 4 * BOLTZMANN * amp.kelvin
     xfmr = amp.transformer
-    return [
-        ("m1", "m1", "d1", "src", amp.m1.noise),
-        ("m2", "m2", "tank", "d1", amp.m2.noise),
-        ("m3", "buffer", GROUND, "out", amp.m3.noise),
-        ("m4", "buffer", "out", GROUND, amp.m4.noise),
-        ("rg", "rg", "vg", "g1", four_kt / amp.rg),
-        ("rq", "rq", "tank", GROUND, four_kt / amp.rq),
-        ("rf", "rest", "vg", GROUND, four_kt / amp.rf),
+
+    def channel(device):
+        drain, _, source, _ = amp.at(device)
+        return drain, source
+
+    sources = [
+        ("m1", "m1", *channel("m1"), amp.m1.noise),
+        ("m2", "m2", *channel("m2"), amp.m2.noise),
+        ("m3", "buffer", *channel("m3"), amp.m3.noise),
+        ("m4", "buffer", *channel("m4"), amp.m4.noise),
+        ("rq", "rq", *amp.at("rq"), four_kt / amp.rq),
+        ("rf", "rest", *amp.at("rf"), four_kt / amp.rf),
         ("rp", "windings", "pri", "tank", four_kt / xfmr.rp),
         ("rs", "windings", "sec", "src", four_kt / xfmr.rs),
         ("rsub_p", "windings", "sub_tank", GROUND, four_kt / xfmr.rsub_p),
         ("rsub_s", "windings", "sub_src", GROUND, four_kt / xfmr.rsub_s),
     ]
+    sources += [(estimate.name, "estimates", estimate.a, estimate.b, four_kt / estimate.ohms)
+                for estimate in amp.estimates]
+    return sources
 
 
 def noise_terms(amp):
@@ -401,12 +492,8 @@ def available_dbm(emf_amplitude, rs):
     return 10 * math.log10(emf_amplitude ** 2 / (8 * rs) / 1e-3)
 
 
-# Channel of each nonlinear transistor: the node its current leaves, the node it
-# enters, and its gate and source
-NONLINEAR = {
-    "m1": ("d1", "src", "g1", "src"),
-    "m3": (GROUND, "out", "tank", "out"),
-}
+# Transistors whose third-order products reach the output
+NONLINEAR = ("m1", "m3")
 
 
 def third_order_product(amp, device):
@@ -415,7 +502,8 @@ def third_order_product(amp, device):
     With a_gs its vgs per volt of EMF and t_out the output per ampere along its
     channel, it is t_out gm3_eff |a_gs|^2 a_gs.
     """
-    leaves, enters, gate, source = NONLINEAR[device]
+    leaves, gate, enters, _ = amp.at(device)
+    source = enters
     gm2, gm3 = getattr(amp, f"{device}_gm2"), getattr(amp, f"{device}_gm3")
     channel = {leaves: -1.0, enters: 1.0}
 
@@ -430,7 +518,7 @@ def third_order_product(amp, device):
     return along["out"] * gm3_eff * abs(a_gs) ** 2 * a_gs
 
 
-def iip3_dbm(amp, devices=tuple(NONLINEAR)):
+def iip3_dbm(amp, devices=NONLINEAR):
     """Input intercept, available power of each tone, from the devices' third-order products.
 
     The products of M1 and the follower M3 add as phasors at the output, and
@@ -445,14 +533,15 @@ def iip3_dbm(amp, devices=tuple(NONLINEAR)):
 # Parameters file
 
 TRANSISTOR_NAMES = ("m1", "m2", "m3", "m4")
-PASSIVE_NAMES = ("cc", "cex", "ct", "ccas", "rq", "rg", "rf")
+PASSIVE_NAMES = ("cc", "cex", "ct", "ccas", "rq", "rf")
 TRANSFORMER_NAMES = tuple(item.name for item in fields(Transformer))
 SCALAR_NAMES = ("freq", "temp_c", "rs", "load", "m1_gm2", "m1_gm3", "m3_gm2", "m3_gm3")
 SIGNED_NAMES = ("temp_c", "m1_gm2", "m1_gm3", "m3_gm2", "m3_gm3")
 
 
-def matrix_names(device, kind):
-    return [f"{device}.{kind}.{row}{column}" for row in TERMINALS for column in TERMINALS]
+def matrix_names(device, kind, size=3):
+    terminals = TERMINALS[:size]
+    return [f"{device}.{kind}.{row}{column}" for row in terminals for column in terminals]
 
 
 def required_names():
@@ -463,9 +552,21 @@ def required_names():
     return names
 
 
+def body_names(device):
+    """The entries a transistor's body terminal adds to its 3 x 3 matrices."""
+    return [name for kind in ("g", "c") for name in matrix_names(device, kind, 4)
+            if name not in matrix_names(device, kind)]
+
+
 def parse_parameters(text, origin="parameters"):
-    """Amplifier from lines of name = value; c.A.B = farads adds wiring between nodes A and B."""
+    """Amplifier from lines of name = value.
+
+    c.A.B = farads adds wiring between nodes A and B, r.NAME.A.B = ohms a
+    resistance estimate, and node.DEVICE = NODE ... moves a device off its
+    usual nodes. A transistor with its body off ground has 4 x 4 matrices.
+    """
     values = {}
+    placement = {}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
@@ -474,8 +575,14 @@ def parse_parameters(text, origin="parameters"):
         name = name.strip()
         if not equals or not name:
             raise ModelError(f"{origin}, line {number}: not name = value: {line!r}")
-        if name in values:
+        if name in values or name in placement:
             raise ModelError(f"{origin}, line {number}: {name} given twice")
+        if name.startswith("node."):
+            device = name[len("node."):]
+            if device not in PLACEMENT:
+                raise ModelError(f"{origin}, line {number}: {name} names no device")
+            placement[device] = tuple(value.split())
+            continue
         try:
             number_value = float(value)
         except ValueError:
@@ -484,16 +591,36 @@ def parse_parameters(text, origin="parameters"):
             raise ModelError(f"{origin}, line {number}: {name} is {value.strip()}")
         values[name] = number_value
 
+    estimates = []
+    for name in [name for name in values if name.startswith("r.")]:
+        parts = name.split(".")
+        if len(parts) != 4 or not all(parts[1:]):
+            raise ModelError(f"{origin}: {name} does not name an estimate and its two nodes")
+        if values[name] <= 0:
+            raise ModelError(f"{origin}: {name} must be positive")
+        estimates.append(Estimate(parts[1], parts[2], parts[3], values.pop(name)))
+    known = set(NODES) | {GROUND} | {node for nodes in placement.values() for node in nodes} \
+        | {node for estimate in estimates for node in (estimate.a, estimate.b)}
+
     parasitics = {}
     for name in [name for name in values if name.startswith("c.")]:
         parts = name.split(".")
-        if len(parts) != 3 or any(node not in NODES + (GROUND,) for node in parts[1:]) or parts[1] == parts[2]:
+        if len(parts) != 3 or any(node not in known for node in parts[1:]) or parts[1] == parts[2]:
             raise ModelError(f"{origin}: {name} does not name two model nodes")
         if values[name] < 0:
             raise ModelError(f"{origin}: {name} is negative")
         parasitics[(parts[1], parts[2])] = values.pop(name)
 
     required = required_names()
+    sizes = {}
+    for device in TRANSISTOR_NAMES:
+        present = [name for name in body_names(device) if name in values]
+        if present:
+            missing = [name for name in body_names(device) if name not in values]
+            if missing:
+                raise ModelError(f"{origin}: {device} has a body terminal but lacks {', '.join(missing)}")
+            required += body_names(device)
+        sizes[device] = 4 if present else 3
     missing = [name for name in required if name not in values]
     if missing:
         raise ModelError(f"{origin}: missing {', '.join(missing)}")
@@ -509,9 +636,11 @@ def parse_parameters(text, origin="parameters"):
         raise ModelError(f"{origin}: xfmr.k must lie in [0, 1), not {values['xfmr.k']}")
 
     def transistor(device):
+        terminals = TERMINALS[:sizes[device]]
+
         def matrix(kind):
-            return np.array([[values[f"{device}.{kind}.{row}{column}"] for column in TERMINALS]
-                             for row in TERMINALS])
+            return np.array([[values[f"{device}.{kind}.{row}{column}"] for column in terminals]
+                             for row in terminals])
         return Transistor(matrix("g"), matrix("c"), values[f"{device}.noise"])
 
     return Amplifier(
@@ -520,7 +649,7 @@ def parse_parameters(text, origin="parameters"):
         **{name: values[name] for name in SCALAR_NAMES[4:]},
         **{name: values[name] for name in PASSIVE_NAMES},
         transformer=Transformer(**{name: values[f"xfmr.{name}"] for name in TRANSFORMER_NAMES}),
-        parasitics=parasitics,
+        parasitics=parasitics, placement=placement, estimates=tuple(estimates),
     )
 
 
@@ -531,10 +660,12 @@ def format_parameters(amp, title="Model parameters"):
     for device in TRANSISTOR_NAMES:
         transistor = getattr(amp, device)
         for kind, matrix in (("g", transistor.conductance), ("c", transistor.capacitance)):
-            for name, value in zip(matrix_names(device, kind), matrix.flatten()):
+            for name, value in zip(matrix_names(device, kind, transistor.terminals), matrix.flatten()):
                 lines.append(f"{name} = {float(value)!r}")
         lines.append(f"{device}.noise = {float(transistor.noise)!r}")
     lines += [f"c.{a}.{b} = {float(farads)!r}" for (a, b), farads in sorted(amp.parasitics.items())]
+    lines += [f"node.{device} = {' '.join(nodes)}" for device, nodes in sorted(amp.placement.items())]
+    lines += [f"r.{e.name}.{e.a}.{e.b} = {float(e.ohms)!r}" for e in amp.estimates]
     return "\n".join(lines) + "\n"
 
 

@@ -5,20 +5,25 @@ amplifier run gives the operating point, the gain at 2.44 GHz and the noise
 figure from .noise. The fixture run places each block's devices alone, their
 nets held at the operating point by sources, and reads their admittances,
 their noise currents and the drain currents of M1 and M3 against their gate
-voltages. The wiring capacitance comes from the netlist's own capacitors.
+voltages. The wiring capacitance comes from the netlist's own capacitors, and
+the gate, contact and route resistance estimates from the netlist's own
+resistors, measured in the fixture at the corner's temperature.
 """
 
+import dataclasses
 import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from veetra import measure, model
 from veetra.loopgain import LoopGainError, environment, run_ngspice
-from veetra.model import TERMINALS, Amplifier, ModelError, Transformer, Transistor
+from veetra.model import GROUND, Amplifier, Estimate, ModelError, Transformer, Transistor
+from veetra.resistance import ResistanceError, base_nets, estimates
 from veetra.units import parse_value
 
 FREQ = 2.44e9
@@ -37,7 +42,6 @@ GM_AGREEMENT = 0.02
 # Nets of the operating point, by their path in the amplifier deck
 OPERATING_NETS = {
     "vg": "xdut.xcore.vg",
-    "g1": "xdut.xcore.xstage.g1",
     "d1": "xdut.xcore.xstage.d1",
     "src": "xdut.xcore.src",
     "tank": "xdut.xcore.tank",
@@ -49,7 +53,7 @@ OPERATING_NETS = {
 
 # Transistors: cell, and the drain, gate and source nets of every finger
 TRANSISTORS = {
-    "m1": ("lna_stage", ("d1", "g1", "src")),
+    "m1": ("lna_stage", ("d1", "vg", "src")),
     "m2": ("lna_stage", ("tank", "vcas", "d1")),
     "m3": ("lna_buffer", ("vdda", "tank", "out")),
     "m4": ("lna_buffer", ("out", "vbs", "vssa")),
@@ -65,19 +69,29 @@ PASSIVES = {
     "ct": ("lna_stage", "cap", ("tank", "vdda")),
     "ccas": ("lna_stage", "cap", ("vcas", "vssa")),
     "rq": ("lna_stage", "res", ("tank", "vdda")),
-    "rg": ("lna_stage", "res", ("vg", "g1")),
     "rf": ("lna_bias", "res", ("vg", "vb")),
 }
 
+# Routes of the top level in series with each winding, which the model adds to
+# the winding's own resistance
+ROUTES = {"rr_tank": "rp", "rr_supply": "rp", "rr_src": "rs", "rr_return": "rs"}
+
 # Model node of each cell net; every other net is an AC ground to the model
 CELL_NODES = {
-    "lna_stage": {"rfin": "rfin", "vg": "vg", "g1": "g1", "src": "src", "d1": "d1",
+    "lna_stage": {"rfin": "rfin", "vg": "vg", "src": "src", "d1": "d1",
                   "tank": "tank", "vcas": "vcas"},
     "lna_buffer": {"tank": "tank", "out": "out"},
     "lna_bias": {"vg": "vg"},
     "lna_fastcharge": {"vg": "vg"},
 }
 CORE_NODES = {"tank": "tank", "src": "src", "vg": "vg", "out": "out"}
+INSTANCES = {"lna_stage": "xstage", "lna_bias": "xbias", "lna_fastcharge": "xfastcharge",
+             "lna_buffer": "xbuffer"}
+
+# The fixture's estimate must equal the netlist's value at the corner's
+# temperature, with ngspice's nominal temperature, this closely
+ESTIMATE_AGREEMENT = 0.02
+NOMINAL_C = 27.0
 
 
 class BenchError(Exception):
@@ -94,14 +108,54 @@ def cell_bodies(path):
         raise BenchError(str(error)) from None
 
 
-def transistor_lines(body, nets, cell, name):
+class Cell:
+    """A cell's body with its resistance estimates and the nets they hang from."""
+
+    def __init__(self, name, body):
+        self.name = name
+        self.body = body
+        try:
+            self.estimates = estimates(body)
+            self.bases = base_nets(self.estimates)
+        except ResistanceError as error:
+            raise BenchError(f"{name}: {error}") from None
+
+    def base(self, node):
+        return self.bases.get(node, node)
+
+    def model_node(self, node):
+        """The model node of a cell node: an estimate's own, or its net's."""
+        if node in self.bases:
+            return node
+        return CELL_NODES[self.name].get(node, GROUND)
+
+
+def cell_estimates(bodies):
+    return {cell: Cell(cell, body) for cell, body in bodies.items()}
+
+
+def base_line(line, bases):
+    """A device line with every moved terminal back on the net it hangs from."""
+    device = measure.device_nets(line)
+    if device is None or not bases:
+        return line
+    fields = line.split()
+    count = len(device[1])
+    return " ".join([fields[0], *(bases.get(node.lower(), node) for node in fields[1:count + 1]),
+                     *fields[count + 1:]])
+
+
+def transistor_lines(body, nets, cell, name, bases=None):
     """Every finger whose gate and channel ends match, drain and source either way round."""
     drain, gate, source = nets
+    bases = bases or {}
     found = []
     for line in body:
         device = measure.device_nets(line)
-        if device and "fet" in device[2] and len(device[1]) == 4 \
-                and device[1][1] == gate and {device[1][0], device[1][2]} == {drain, source}:
+        if not device or "fet" not in device[2] or len(device[1]) != 4:
+            continue
+        nodes = [bases.get(node, node) for node in device[1]]
+        if nodes[1] == gate and {nodes[0], nodes[2]} == {drain, source}:
             found.append(line)
     if not found:
         raise BenchError(f"{cell} has no transistor that reads as {name.upper()} "
@@ -109,17 +163,49 @@ def transistor_lines(body, nets, cell, name):
     return found
 
 
-def passive_lines(body, kind, ends, ports, cell, name):
+def transistor_nodes(lines, nets, cell, name):
+    """The cell nodes of a group's drain, gate, source and body, one for all fingers."""
+    drain = nets[0]
+    seen = [set(), set(), set(), set()]
+    for line in lines:
+        nodes = measure.device_nets(line)[1]
+        if cell.base(nodes[0]) != drain:
+            nodes = [nodes[2], nodes[1], nodes[0], nodes[3]]
+        for terminal, node in zip(seen, nodes):
+            terminal.add(node)
+    return tuple(single(terminal, cell, name, role)
+                 for terminal, role in zip(seen, ("drain", "gate", "source", "body")))
+
+
+def passive_nodes(lines, ends, cell, name):
+    """The cell nodes of a passive group's two ends, one for all its devices."""
+    result = []
+    for end in ends:
+        found = {node for line in lines for node in measure.device_nets(line)[1][:2]
+                 if cell.base(node) == end}
+        result.append(single(found, cell, name, end))
+    return tuple(result)
+
+
+def single(nodes, cell, name, role):
+    if len(nodes) != 1:
+        raise BenchError(f"{cell.name}: the devices of {name.upper()} have their {role} on "
+                         f"{len(nodes)} nodes ({', '.join(sorted(nodes)) or 'none'}), expected one")
+    return next(iter(nodes))
+
+
+def passive_lines(body, kind, ends, ports, cell, name, bases=None):
     """Devices of one kind between two nets, through nets that are not the cell's ports.
 
     The extracted bias resistor is two strips joined by an inner net, so the
     chain is followed from one end until it reaches the other.
     """
+    bases = bases or {}
     devices = []
     for line in body:
         device = measure.device_nets(line)
         if device and kind in device[2] and len(device[1]) >= 2:
-            devices.append((line, device[1][:2]))
+            devices.append((line, [bases.get(node, node) for node in device[1][:2]]))
 
     first, second = ends
     found, reached, frontier = [], {first}, [first]
@@ -207,6 +293,25 @@ def transformer(path):
     return Transformer(**values)
 
 
+def routed(xfmr, path, core, temp_c):
+    """The transformer with the top level's routes added to its windings at the corner's temperature.
+
+    ngspice prints each route's value at its nominal temperature, and the
+    line in lna_core gives its tc1.
+    """
+    values = {name.split(".")[-1].split("[")[0]: float(np.real(value))
+              for name, value in read_prints(path).items()}
+    added = {"rp": 0.0, "rs": 0.0}
+    for name, winding in ROUTES.items():
+        line = next((line for line in core if line.split()[0].lower() == name), None)
+        if line is None or name not in values:
+            raise BenchError(f"lna_core has no route {name} that ngspice printed")
+        tc1 = next((parse_value(field.split("=", 1)[1]) for field in line.split()[4:]
+                    if field.lower().startswith("tc1=")), 0.0)
+        added[winding] += values[name] * (1 + tc1 * (temp_c - NOMINAL_C))
+    return dataclasses.replace(xfmr, rp=xfmr.rp + added["rp"], rs=xfmr.rs + added["rs"])
+
+
 def core_lines(path):
     try:
         return measure.subckt_body(measure.netlist_lines(path), "lna_core", path)
@@ -216,9 +321,21 @@ def core_lines(path):
 
 # Decks
 
-def amplifier_deck(header, netlist, root):
-    saves = " ".join(f"{name}" for name in OPERATING_NETS)
-    lets = [f"let {name} = v({path})" for name, path in OPERATING_NETS.items()]
+def operating_nets(cells):
+    """The operating point's nets, and every estimate node of every cell."""
+    nets = dict(OPERATING_NETS)
+    for cell in cells.values():
+        for estimate in cell.estimates:
+            if estimate.node in nets:
+                raise BenchError(f"estimate node {estimate.node} is in more than one cell")
+            nets[estimate.node] = f"xdut.xcore.{INSTANCES[cell.name]}.{estimate.node}"
+    return nets
+
+
+def amplifier_deck(header, netlist, root, operating=OPERATING_NETS,
+                   vgs=("xdut.xcore.vg", "xdut.xcore.src")):
+    saves = " ".join(f"{name}" for name in operating)
+    lets = [f"let {name} = v({path})" for name, path in operating.items()]
     return "\n".join([
         "* Veetra model bench: operating point, gain and noise figure of the amplifier",
         f".include {header}",
@@ -245,9 +362,9 @@ def amplifier_deck(header, netlist, root):
         "op",
         *lets,
         f"print {saves} > operating_point.txt",
+        "print " + " ".join(f"@r.xdut.xcore.{name}[resistance]" for name in ROUTES) + " > routes.txt",
         f"ac lin 1 {FREQ} {FREQ}",
-        "wrdata amplifier_ac.txt v(emf) v(rfin) v(xdut.xcore.xstage.g1) v(xdut.xcore.src) "
-        "v(xdut.xcore.tank) v(out)",
+        f"wrdata amplifier_ac.txt v(emf) v(rfin) v({vgs[0]}) v({vgs[1]}) v(xdut.xcore.tank) v(out)",
         f"noise v(out) Vsource lin 1 {FREQ} {FREQ} 1",
         "setplot noise1",
         "wrdata amplifier_noise.txt onoise_spectrum",
@@ -284,20 +401,36 @@ def read_prints(path):
     return values
 
 
-def fixture_deck(header, bodies, ports, volts, vdd):
+@dataclass(frozen=True)
+class Fixture:
+    deck: str
+    groups: dict
+    placement: dict
+    estimates: dict
+    biases: dict
+
+
+def fixture_deck(header, cells, ports, volts, vdd):
     """Each block's devices alone, every net held at its operating point.
 
     Group NAME has sources vNAME_NET on its nets (vssa is ground) and a
     current-controlled source whose output voltage is its source-pin current,
-    for .noise.
+    for .noise. Moved terminals go back on their nets here, and a transistor
+    whose body an estimate moves gets a source on its body too. Each estimate
+    is a group of its own, so that its resistance is read at the corner's
+    temperature. Returns the deck, each group's nets, each device's model
+    nodes and the estimates' groups.
     """
     lines = ["* Veetra model bench: the blocks' devices alone at the operating point",
              f".include {header}", ""]
     groups = {}
+    group_levels = {}
+    placement = {}
 
-    def place(name, cell, device_lines, nets, sense):
-        inner = sorted({net for line in device_lines
-                        for net in measure.device_nets(line)[1] if net in ports[cell]} | set(nets))
+    def place(name, cell, device_lines, nets, sense, levels, inner=None):
+        if inner is None:
+            inner = sorted({net for line in device_lines
+                            for net in measure.device_nets(line)[1] if net in ports[cell]} | set(nets))
         lines.append(f".subckt fixture_{name} {' '.join(inner)}")
         lines.extend(device_lines)
         lines.append(".ends")
@@ -307,7 +440,7 @@ def fixture_deck(header, bodies, ports, volts, vdd):
                 nodes.append("0")
                 continue
             node = f"{name}_{net}"
-            level = vdd if net == "vdda" else volts.get(net, 0.0)
+            level = levels.get(net, vdd if net == "vdda" else volts.get(net, 0.0))
             lines.append(f"v{name}_{net} {node} 0 dc {level!r} ac 0")
             nodes.append(node)
         lines.append(f"x{name} {' '.join(nodes)} fixture_{name}")
@@ -315,15 +448,47 @@ def fixture_deck(header, bodies, ports, volts, vdd):
             lines.append(f"h{name} sense_{name} 0 v{name}_{sense} 1")
         lines.append("")
         groups[name] = nets
+        group_levels[name] = levels
 
-    for name, (cell, nets) in TRANSISTORS.items():
-        place(name, cell, transistor_lines(bodies[cell], nets, cell, name), nets, nets[2])
-    for name, (cell, kind, ends) in PASSIVES.items():
-        place(name, cell, passive_lines(bodies[cell], kind, ends, ports[cell], cell, name), ends, None)
+    def levels_of(nets, nodes):
+        return {net: volts[node] for net, node in zip(nets, nodes) if node in volts}
+
+    for name, (cell_name, nets) in TRANSISTORS.items():
+        cell = cells[cell_name]
+        found = transistor_lines(cell.body, nets, cell_name, name, cell.bases)
+        nodes = transistor_nodes(found, nets, cell, name)
+        body = cell.base(nodes[3])
+        terminals = nets
+        if nodes[3] in cell.bases:
+            if body in nets:
+                raise BenchError(f"{name.upper()}'s body and a channel end share {body}, so the "
+                                 f"fixture cannot hold them apart")
+            terminals = (*nets, body)
+        placement[name] = tuple(cell.model_node(node) for node in nodes[:3]) \
+            + (cell.model_node(nodes[3]) if nodes[3] in cell.bases else GROUND,)
+        place(name, cell_name, [base_line(line, cell.bases) for line in found], terminals, nets[2],
+              levels_of(terminals, nodes))
+    for name, (cell_name, kind, ends) in PASSIVES.items():
+        cell = cells[cell_name]
+        found = passive_lines(cell.body, kind, ends, ports[cell_name], cell_name, name, cell.bases)
+        nodes = passive_nodes(found, ends, cell, name)
+        placement[name] = tuple(cell.model_node(node) for node in nodes)
+        place(name, cell_name, [base_line(line, cell.bases) for line in found], ends, None,
+              levels_of(ends, nodes))
+
+    estimate_groups = {}
+    for cell in cells.values():
+        for estimate in cell.estimates:
+            name = f"e{estimate.name}"
+            line = next(line for line in cell.body if line.split()[0].lower() == estimate.name)
+            ends = (estimate.net, estimate.node)
+            place(name, cell.name, [line], ends, None,
+                  {net: volts[net] for net in ends if net in volts}, inner=list(ends))
+            estimate_groups[name] = (cell, estimate)
 
     currents = " ".join(f"i(v{name}_{net})" for name, nets in groups.items() for net in nets)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
-    for position in range(3):
+    for position in range(max(len(nets) for nets in groups.values())):
         driven = [f"v{name}_{nets[position]}" for name, nets in groups.items() if position < len(nets)]
         lines += [f"alter @{source}[acmag] = 1" for source in driven]
         lines += [f"ac lin 1 {FREQ} {FREQ}", f"print {currents} > fixture_ac_{position}.txt"]
@@ -332,19 +497,21 @@ def fixture_deck(header, bodies, ports, volts, vdd):
         gate = TRANSISTORS[name][1][1]
         lines += [f"noise v(sense_{name}) v{name}_{gate} lin 1 {FREQ} {FREQ} 1",
                   f"print onoise_spectrum > fixture_noise_{name}.txt", "setplot const"]
+    biases = {}
     for name, (cell, (drain, gate, source)) in SWEPT.items():
-        bias = volts[gate]
+        bias = biases[name] = group_levels[name].get(gate, volts[gate])
         lines += [f"dc v{name}_{gate} {bias - SWEEP_SPAN!r} {bias + SWEEP_SPAN + SWEEP_STEP / 2!r} "
                   f"{SWEEP_STEP!r}", f"wrdata fixture_sweep_{name}.txt i(v{name}_{source})"]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", groups
+    return Fixture("\n".join(lines) + "\n", groups, placement, estimate_groups, biases)
 
 
 # Parameters from the fixture
 
 def admittances(folder, groups, omega):
     """y[k][j] of each group: current into net k for 1 V on net j."""
-    runs = [read_prints(folder / f"fixture_ac_{position}.txt") for position in range(3)]
+    runs = [read_prints(folder / f"fixture_ac_{position}.txt")
+            for position in range(max(len(nets) for nets in groups.values()))]
     result = {}
     for name, nets in groups.items():
         size = len(nets)
@@ -425,45 +592,53 @@ def bench(root):
             raise BenchError(f"{path}: no such file")
     folder.mkdir(parents=True, exist_ok=True)
     for stale in list(folder.glob("amplifier_*.txt")) + list(folder.glob("fixture_*.txt")) \
-            + [folder / "operating_point.txt", folder / "model_parameters.txt"]:
+            + [folder / "operating_point.txt", folder / "routes.txt", folder / "model_parameters.txt"]:
         stale.unlink(missing_ok=True)
+
+    # Netlist
+    text = netlist.read_text(encoding="ascii", errors="replace")
+    cells = cell_estimates(cell_bodies(netlist))
+    ports = {cell: subckt_ports(text, cell) for cell in CELL_NODES}
+    operating_nodes = operating_nets(cells)
+    vgs = m1_terminals(cells["lna_stage"])
 
     # Amplifier
     deck = folder / "model_amplifier.sp"
-    deck.write_text(amplifier_deck(header, netlist, root))
+    deck.write_text(amplifier_deck(header, netlist, root, operating_nodes, vgs))
     run_ngspice(deck, folder)
     operating = read_prints(folder / "operating_point.txt")
-    missing = [name for name in OPERATING_NETS if name not in operating]
+    missing = [name for name in operating_nodes if name not in operating]
     if missing:
         raise BenchError(f"operating_point.txt has no {', '.join(missing)}")
     volts = {name: float(np.real(value)) for name, value in operating.items()}
 
     # Fixture
-    text = netlist.read_text(encoding="ascii", errors="replace")
-    bodies = cell_bodies(netlist)
-    ports = {cell: subckt_ports(text, cell) for cell in CELL_NODES}
-    fixture_text, groups = fixture_deck(header, bodies, ports, volts, vdd)
+    fixture = fixture_deck(header, cells, ports, volts, vdd)
     deck = folder / "model_fixture.sp"
-    deck.write_text(fixture_text)
+    deck.write_text(fixture.deck)
     run_ngspice(deck, folder)
 
     omega = 2 * math.pi * FREQ
-    y = admittances(folder, groups, omega)
+    y = admittances(folder, fixture.groups, omega)
     devices = {name: transistor_parameters(y[name], omega, noise_density(folder, name))
                for name in TRANSISTORS}
     nonlinear = {}
-    for name, (_, (_, gate, _)) in SWEPT.items():
-        gm, gm2, gm3 = nonlinearity(folder, name, volts[gate])
+    for name in SWEPT:
+        gm, gm2, gm3 = nonlinearity(folder, name, fixture.biases[name])
         if abs(gm - devices[name].gm) > GM_AGREEMENT * devices[name].gm:
             raise BenchError(f"{name.upper()}'s swept gm {gm * 1e3:.3f} mS differs from its "
                              f"small-signal {devices[name].gm * 1e3:.3f} mS; the fit is not trusted")
         nonlinear.update({f"{name}_gm2": gm2, f"{name}_gm3": gm3})
     passives = {name: passive_value(name, kind, y[name], omega)
                 for name, (_, kind, _) in PASSIVES.items()}
+    resistors = estimate_elements(fixture, y, omega, temp_c)
+    core = core_lines(root / "spice" / "lna.spice")
 
     amp = Amplifier(freq=FREQ, temp_c=temp_c, rs=RS, load=LOAD, **devices, **nonlinear,
-                    **passives, transformer=transformer(root / "spice" / "lna_xfmr.spice"),
-                    parasitics=wiring(bodies, core_lines(root / "spice" / "lna.spice")))
+                    **passives, transformer=routed(transformer(root / "spice" / "lna_xfmr.spice"),
+                                                   folder / "routes.txt", core, temp_c),
+                    parasitics=wiring({name: cell.body for name, cell in cells.items()}, core),
+                    placement=fixture.placement, estimates=resistors)
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
     title = f"Generated by veetra.model_bench from the cells at {corner}"
     (folder / "model_parameters.txt").write_text(model.format_parameters(amp, title))
@@ -481,6 +656,40 @@ def bench(root):
     return figures
 
 
+def m1_terminals(cell):
+    """Paths of M1's own gate and source in the amplifier deck, for its vgs."""
+    found = transistor_lines(cell.body, TRANSISTORS["m1"][1], cell.name, "m1", cell.bases)
+    _, gate, source, _ = transistor_nodes(found, TRANSISTORS["m1"][1], cell, "m1")
+    paths = []
+    for node in (gate, source):
+        if node in cell.bases or node not in CORE_NODES:
+            paths.append(f"xdut.xcore.{INSTANCES[cell.name]}.{node}")
+        else:
+            paths.append(f"xdut.xcore.{node}")
+    return tuple(paths)
+
+
+def estimate_elements(fixture, y, omega, temp_c):
+    """Each estimate as the model's resistor, at the corner's temperature.
+
+    Its node must hold a device that the model carries, or the model would
+    leave the estimate dangling.
+    """
+    held = {node for nodes in fixture.placement.values() for node in nodes}
+    resistors = []
+    for name, (cell, estimate) in fixture.estimates.items():
+        ohms = passive_value(estimate.name, "res", y[name], omega)
+        expected = estimate.ohms * (1 + estimate.tc1 * (temp_c - NOMINAL_C))
+        if abs(ohms - expected) > ESTIMATE_AGREEMENT * expected:
+            raise BenchError(f"{cell.name}: estimate {estimate.name} reads {ohms:.4g} ohm in the "
+                             f"fixture, not {expected:.4g} as its value and tc1 give")
+        if estimate.node not in held:
+            raise BenchError(f"{cell.name}: estimate {estimate.name} moves devices that the model "
+                             f"does not carry")
+        resistors.append(Estimate(estimate.name, cell.model_node(estimate.net), estimate.node, ohms))
+    return tuple(resistors)
+
+
 def transistor_figures(folder):
     """Gain, noise figure, gain budget and noise shares of the amplifier run."""
     try:
@@ -489,7 +698,8 @@ def transistor_figures(folder):
                    for name in list(data)[1:]}
         emf = measure.nonzero(vectors["v(emf)"], "v(emf)")[0]
         out = vectors["v(out)"][0]
-        vgs = vectors["v(xdut.xcore.xstage.g1)"][0] - vectors["v(xdut.xcore.src)"][0]
+        gate, source = list(vectors)[2:4]
+        vgs = vectors[gate][0] - vectors[source][0]
         tank = vectors["v(xdut.xcore.tank)"][0]
         result = measure.noise_figures(folder / "amplifier_ac.txt", folder / "amplifier_noise.txt",
                                        RS, FREQ, folder / "amplifier_noise_devices.txt",
