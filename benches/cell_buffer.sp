@@ -8,8 +8,8 @@ Vbuffer vdda vdda_buffer 0
 * tank sits at vdda through the transformer primary in the amplifier
 Vtank tank 0 dc {vdd} ac 1
 
-* sink bias from one finger like M4r, set for about 0.93 mA in M4 at tt
-Ibias vdda vbs 20.5u
+* sink bias from one finger like M4r at half of iref, about 1.0 mA in M4 at tt
+Ibias vdda vbs 22.5u
 Xdiode vbs vbs 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 + nrd=0.2231 nrs=0.2231 sa=0 sb=0 sd=0 mult=1
 

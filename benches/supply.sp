@@ -18,7 +18,7 @@ Rsource rfin 0 50
 xdut rfin out en fc iref vdda_stage vdda_bias vdda_buffer 0 lna_core
 Cload out 0 200f
 
-.save i(Vdda) i(Vstage) i(Vbias) i(Vbuffer) v(vdda) v(iref) v(xdut.xbias.x)
+.save i(Vdda) i(Vstage) i(Vbias) i(Vbuffer) v(vdda) v(iref) v(xdut.xbias.x) v(out)
 .tran 2n 10u
 
 .meas tran ipd_first avg i(Vdda) from=1.5u to=2u
@@ -26,6 +26,10 @@ Cload out 0 200f
 .meas tran idd avg i(Vdda) from=5u to=6u
 .meas tran stage avg i(Vstage) from=5u to=6u
 .meas tran buffer avg i(Vbuffer) from=5u to=6u
+
+* out in power-down: M3's gate is the tank, which the primary holds at vdda,
+* so out rises toward vdda less a threshold with nothing to pull it down
+.meas tran out_pd_v avg v(out) from=9.5u to=10u
 
 * Room left for the reference source, and for it and the iref switch together
 .meas tran source_headroom_v avg par('v(vdda)-v(iref)') from=5u to=6u

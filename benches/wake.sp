@@ -13,11 +13,12 @@ Rreset reset_source rst_n 1k
 Vwake wake_source 0 pwl(0 0 300n 0 301n {vddd})
 Rwake wake_source wake 1k
 
-* count strap = 8, fast charge for 250 ns
+* count strap = 0, the least allowed count, so this is the shortest fast charge
+* any strap gives (the sequencer's floor of 8 cycles, 250 ns)
 Rcount0 count0 0 10k
 Rcount1 count1 0 10k
 Rcount2 count2 0 10k
-Rcount3 count3 vddd 10k
+Rcount3 count3 0 10k
 
 xsequencer clk rst_n wake count0 count1 count2 count3 en fc vddd 0 lna_seq_cosim
 

@@ -6,11 +6,11 @@ load lna_bias
 source [file join [file dirname [info script]] draw.tcl]
 
 # Sizes
-set unit_w 5
+set unit_w 2.5
 set unit_l 0.15
 set unit_pitch 2.21
 set rd_w 2
-set rd_l 6.4
+set rd_l 14
 set mirror_w 4
 set mirror_l 2
 set mirror_pitch 2.9
@@ -63,13 +63,13 @@ proc strap {x1 x2 y} {
 }
 
 # Floorplan: the vssa ring line at y = 0 and the vdda ring line at y = $top.
-# From the left: Cbs, the Rf and Rbs segments, a row of small NMOS under a row
-# of PMOS with the routing channel between them, the M7/M8 block over the
-# channel, and on the right the Rd block under the M1r/M9 row under Mf, all
+# From the left: Cbs, the Rf, Rbs and Rcas segments, a row of small NMOS under
+# a row of PMOS with the routing channel between them, the M7/M8 block over the
+# channel, and on the right the Rd block under the replica row under Mf, all
 # three centred on x = $mid. The height is that of this right-hand stack with
 # 0.46 um between its rings.
-set top 30.27
-set res_x 32.9
+set top 35.595
+set res_x 32.07
 set row_x 36.5
 set rd_x 55.47
 set mid [expr {$rd_x + 5.985}]
@@ -81,12 +81,11 @@ set vbs_y 6.0
 set en_y 7.0
 set enb_y 8.0
 set vg_y 9.0
-set s1r_y 13.3
-set vcas_y 13.55
-set p_y 14.5
-set d1r_y 15.7
-set vb_y 18.09
-set x_y 19.52
+set vcas_y 20.59
+set p_y 21.54
+set d1r_y 22.14
+set vb_y 23.42
+set x_y 24.845
 
 # Rails
 rect metal1 0 -0.585 $width 0.115
@@ -106,11 +105,12 @@ rect metal3 28.3 31.0 29.8 31.65
 rect via3 29.29 31.165 29.61 31.485
 via2 28.6 31.325
 
-# Rf as two segments in series and Rbs as the third, each L 20
-device Rseg $res_x 0 sky130_fd_pr__res_high_po_0p35 l $rf_segment_l nx 3 guard 1 viagb 100
+# Rf as two segments in series, Rbs as the third and Rcas as the fourth, each L 20
+device Rseg $res_x 0 sky130_fd_pr__res_high_po_0p35 l $rf_segment_l nx 4 guard 1 viagb 100
 set g0 [expr {$res_x + 0.74}]
 set g1 [expr {$g0 + 0.83}]
 set g2 [expr {$g1 + 0.83}]
+set g3 [expr {$g2 + 0.83}]
 rect metal1 [expr {$g0 - 0.125}] 0.595 [expr {$g1 + 0.125}] 2.7
 
 # Segment ends down to their tracks, over the resistor bodies
@@ -118,10 +118,14 @@ wire metal1 $g0 23.0 $g0 $vb_y 0.25
 wire metal1 $g1 23.0 $g1 $vg_y 0.25
 wire metal1 $g2 23.0 $g2 $vbs_y 0.25
 wire metal1 $g2 2.0 $g2 $bsd_y 0.25
+wire metal1 $g3 23.0 $g3 $x_y 0.25
+wire metal1 $g3 2.0 $g3 $vcas_y 0.25
 via $g0 $vb_y
 via $g1 $vg_y
 via $g2 $vbs_y
 via $g2 $bsd_y
+via $g3 $x_y
+via $g3 $vcas_y
 
 # vbs up to the top plate
 via $g2 24.2
@@ -129,11 +133,12 @@ wire metal2 $g2 24.2 $g2 31.325 0.32
 wire metal2 28.6 31.325 $g2 31.325 0.32
 
 # NMOS row: gate contact on top, source stripe (left) onto the vssa rail
-set nmos {sky130_fd_pr__nfet_01v8 nf 1 guard 1 botc 0 viagb 100}
+set nmos {nf 1 guard 1 botc 0 viagb 100}
 set x $row_x
 foreach {name w l} [list Mi1n 0.5 0.15 Mpx 0.5 0.15 Mpb 1 0.15 Mpg 1 0.15 Mps 1 0.15 \
         Mfl 1 0.15 M4r $m4_w $m4_l M2r $replica_cascode_w 0.15] {
-    device $name $x 0 {*}$nmos w $w l $l
+    set type [expr {$name eq "M2r" ? "sky130_fd_pr__nfet_01v8_lvt" : "sky130_fd_pr__nfet_01v8"}]
+    device $name $x 0 $type {*}$nmos w $w l $l
     set half [expr {$l / 2.0 + 0.715}]
     set c($name) [expr {$x + $half}]
     set s($name) [expr {$l / 2.0 + 0.145}]
@@ -180,7 +185,11 @@ foreach {name y2} [list Mfl $vb_y M4r $bsd_y] {
     gate_up $name $y2
 }
 
-# M2r: x on the left stripe, d1r on the right, vcas on the gate
+# M2r: x on the left stripe, joined to the gate contact, and d1r on the right
+set left [expr {$c(M2r) - $s(M2r)}]
+set pad [expr {$gate(M2r) - 0.115}]
+rect metal1 [expr {$left - 0.115}] [expr {$pad - 0.26}] [expr {$left + 0.115}] [expr {$pad + 0.23}]
+rect metal1 [expr {$left - 0.115}] $pad [expr {$c(M2r) + $s(M2r) - 0.23}] [expr {$pad + 0.23}]
 set column [expr {$c(M2r) - 0.65}]
 via [expr {$c(M2r) - 0.22}] 1.2
 wire metal2 [expr {$c(M2r) - 0.22}] 1.2 $column 1.2 0.32
@@ -193,8 +202,6 @@ wire metal2 [expr {$c(M2r) + 0.22}] 2.2 $column 2.2 0.32
 via $column 2.2
 wire metal1 $column 2.2 $column $d1r_y
 via $column $d1r_y
-wire metal1 $c(M2r) $gate(M2r) $c(M2r) $vcas_y 0.17
-via $c(M2r) $vcas_y
 
 # PMOS row: gate contact below, source stripe (left) onto the vdda rail.
 # Its pins come down to the channel on metal3, so they cross the NMOS
@@ -319,36 +326,37 @@ via2 $bsd_x $bsd_lower_y
 wire metal3 $bsd_x $bsd_lower_y $bsd_x $bsd_y 0.34
 via2 $bsd_x $bsd_y
 
-# Rd block: dummy, Rd9a, Rd1r, Rd9b, dummy
+# Rd block: dummy, Rd1ra, Rd9, Rd1rb, dummy, every bottom end on the rail
 device Rd $rd_x 0 sky130_fd_pr__res_generic_po w $rd_w l $rd_l nx 5 guard 1 viagb 100
 for {set i 0} {$i < 5} {incr i} {
     set r($i) [expr {$mid + ($i - 2) * $unit_pitch}]
-}
-foreach i {0 2 4} {
     rect metal1 [expr {$r($i) - 0.3}] 0 [expr {$r($i) + 0.3}] 0.7
 }
 
-# Each dummy is shorted end to end over its body and Rd9b's top joins the
-# second one, so netgen drops both dummies
-rect metal1 [expr {$r(0) - 0.95}] 2.6 [expr {$r(0) - 0.65}] 9.2
-rect metal1 [expr {$r(4) + 0.65}] 2.6 [expr {$r(4) + 0.95}] 9.2
-rect metal1 $r(3) 10.0 $r(4) 10.5
+# Top edge of the units' upper heads
+set head_y 18.845
 
-# m9 between Rd9a and Rd9b
-via $r(1) 1.6
-via $r(3) 1.6
-wire metal2 $r(1) 1.6 $r(3) 1.6 0.32
+# Each dummy is shorted end to end over its body, so netgen drops both
+rect metal1 [expr {$r(0) - 0.95}] 2.6 [expr {$r(0) - 0.65}] 16.8
+rect metal1 [expr {$r(4) + 0.65}] 2.6 [expr {$r(4) + 0.95}] 16.8
 
-# M1r/M9 row: dummy, M1r, M9, M1r, dummy, each one M1 finger, over the Rd block
-set row_y 12.635
-set nmos_unit {sky130_fd_pr__nfet_01v8 nf 1 guard 0 botc 0}
-foreach {name i} {Mdummy1 0 M1ra 1 M9 2 M1rb 3 Mdummy2 4} {
-    set f($i) $r($i)
-    device $name [expr {$f($i) - 0.365}] $row_y {*}$nmos_unit w $unit_w l $unit_l
-}
+# Replica row: dummy, M1ra, M9, M1rb, dummy over the Rd block. Each of the
+# three is two M1 fingers on one drain, and the dummies are one finger each.
+# At L 0.15 the kit's generator contacts the two gates on opposite sides, so
+# each left gate comes up to the vb bar on metal3.
+set row_y 20.46
 set diff_y1 [expr {$row_y + 0.13}]
 set diff_y2 [expr {$diff_y1 + $unit_w}]
-set ring_y1 [expr {$diff_y1 - 0.475}]
+set nmos_unit {sky130_fd_pr__nfet_01v8 guard 0 botc 0}
+foreach {name i nf} {Mdummy1 0 1 M1ra 1 2 M9 2 2 M1rb 3 2 Mdummy2 4 1} {
+    set f($i) $r($i)
+    if {$nf == 1} {
+        device $name [expr {$f($i) - 0.365}] $row_y {*}$nmos_unit nf 1 w $unit_w l $unit_l
+    } else {
+        device $name [expr {$f($i) - 0.625}] [expr {$diff_y1 - 0.44}] {*}$nmos_unit nf 2 w $unit_w l $unit_l
+    }
+}
+set ring_y1 [expr {$diff_y1 - 0.7}]
 set ring_y2 [expr {$diff_y2 + 0.785}]
 set m9c_x [expr {$f(0) - 1.1}]
 ring psubdiff psubdiffcont [expr {$m9c_x - 0.79}] $ring_y1 [expr {$f(4) + 0.79}] $ring_y2
@@ -365,39 +373,45 @@ foreach i {0 4} {
     strap [expr {$f($i) - 0.45}] [expr {$f($i) + 0.45}] $ring_y1
 }
 
-# Gate bar vb, tied up to the follower's sources
-rect metal1 [expr {$f(1) - 0.145}] $pad_y1 [expr {$f(3) + 0.145}] $pad_y2
-via $mid $vb_y
+# Gate bar vb over the right gates, the left gates' contacts below joined to
+# it on metal3, and the bar tied up to the follower's sources
+rect metal1 [expr {$f(1) - 0.37}] $pad_y1 [expr {$f(3) + 0.385}] $pad_y2
+foreach i {1 2 3} {
+    set x [expr {$f($i) - 0.24}]
+    foreach y [list [expr {$diff_y1 - 0.35}] $vb_y] {
+        via $x $y
+        via2 $x $y
+    }
+    wire metal3 $x [expr {$diff_y1 - 0.35}] $x $vb_y 0.34
+}
 wire metal2 $g0 $vb_y $mid $vb_y 0.32
 
-# M1r: s1r on the outer stripes, d1r on the inner ones
-via [expr {$f(1) - 0.22}] $s1r_y
-via [expr {$f(3) + 0.22}] $s1r_y
-wire metal2 [expr {$f(1) - 0.22}] $s1r_y [expr {$f(3) + 0.22}] $s1r_y 0.32
-set s1r_x [expr {$f(2) + 0.7}]
-wire metal2 $s1r_x $s1r_y $s1r_x 10.4 0.26
-via $s1r_x 10.4
-via [expr {$f(1) + 0.22}] $d1r_y
-via [expr {$f(3) - 0.22}] $d1r_y
-wire metal2 [expr {$c(M2r) + 0.65}] $d1r_y [expr {$f(3) - 0.22}] $d1r_y 0.32
+# Sources: the outer stripes joined on metal2, the right one down to the
+# device's own Rd unit
+set s_y [expr {$diff_y1 + 0.35}]
+foreach i {1 2 3} {
+    via [expr {$f($i) - 0.48}] $s_y
+    via [expr {$f($i) + 0.48}] $s_y
+    wire metal2 [expr {$f($i) - 0.48}] $s_y [expr {$f($i) + 0.48}] $s_y 0.32
+    rect metal1 [expr {$f($i) + 0.365}] [expr {$head_y - 0.2}] [expr {$f($i) + 0.595}] [expr {$diff_y1 + 0.035}]
+}
 
-# M9: s9 down its left stripe to the top of Rd9a, d9 from its right stripe
-set s9_x [expr {$f(2) - 0.22}]
-rect metal1 [expr {$s9_x - 0.115}] 11.945 [expr {$s9_x + 0.115}] [expr {$diff_y1 + 0.035}]
-rect metal1 [expr {$r(1) - 0.115}] 11.945 [expr {$s9_x + 0.115}] 12.175
-rect metal1 [expr {$r(1) - 0.115}] 11.0 [expr {$r(1) + 0.115}] 12.175
-via [expr {$f(2) + 0.22}] $p_y
+# Drains: d1r from M1ra and M1rb, d9 from M9 on the p track
+via $f(1) $d1r_y
+via $f(3) $d1r_y
+wire metal2 [expr {$c(M2r) + 0.65}] $d1r_y $f(3) $d1r_y 0.32
+via $f(2) $p_y
 
 # M9c sits in the same ring, left of the dummy, and splits the p track, with p
 # on its left stripe and d9 on its right. Its gate contact is below, on the
-# vcas track from M2r's gate.
-device M9c [expr {$m9c_x - 0.365}] [expr {$p_y - 1.065}] sky130_fd_pr__nfet_01v8 nf 1 guard 0 topc 0 w $buffer_cascode_w l 0.15
+# vcas track from Rcas.
+device M9c [expr {$m9c_x - 0.365}] [expr {$p_y - 1.065}] sky130_fd_pr__nfet_01v8_lvt nf 1 guard 0 topc 0 w $buffer_cascode_w l 0.15
 via [expr {$m9c_x - 0.22}] $p_y
 via [expr {$m9c_x + 0.22}] $p_y
 wire metal2 $drain_column(Mpp) $p_y [expr {$m9c_x - 0.25}] $p_y 0.32
-wire metal2 [expr {$m9c_x + 0.25}] $p_y [expr {$f(2) + 0.22}] $p_y 0.32
+wire metal2 [expr {$m9c_x + 0.25}] $p_y $f(2) $p_y 0.32
 via $m9c_x $vcas_y
-wire metal2 $c(M2r) $vcas_y $m9c_x $vcas_y 0.32
+wire metal2 $g3 $vcas_y $m9c_x $vcas_y 0.32
 
 # Mf: gate contacts below, drains (odd stripes) up to the rail, sources
 # (even stripes) on a metal2 bar
@@ -427,17 +441,25 @@ wire metal2 $g2 $vbs_y [expr {$c(Mps) + 0.65}] $vbs_y 0.32
 wire metal2 $c(Mi1n) $en_y $pmos_centre(Mpp) $en_y 0.32
 wire metal2 [expr {$c(Mi1n) + 0.65}] $enb_y $c(Mps) $enb_y 0.32
 wire metal2 $g1 $vg_y [expr {$c(Mpg) + 0.65}] $vg_y 0.32
-wire metal2 [expr {$c(Mpx) + 0.65}] $x_y $x_end $x_y 0.32
+wire metal2 $g3 $x_y $x_end $x_y 0.32
 
 # Ports in the schematic's order
 pin iref metal2 [expr {$sx + 0.9}] [expr {$iref_y - 0.1}] [expr {$sx + 1.3}] [expr {$iref_y + 0.1}] 1
 pin vb metal2 49.8 [expr {$vb_y - 0.1}] 50.2 [expr {$vb_y + 0.1}] 2
 pin vg metal2 36.3 [expr {$vg_y - 0.1}] 36.7 [expr {$vg_y + 0.1}] 3
 pin vbs metal2 36.3 [expr {$vbs_y - 0.1}] 36.7 [expr {$vbs_y + 0.1}] 4
-pin vcas metal1 [expr {$c(M2r) - 0.085}] 3.8 [expr {$c(M2r) + 0.085}] 4.4 5
+pin vcas metal1 [expr {$g3 - 0.085}] 3.8 [expr {$g3 + 0.085}] 4.4 5
 pin en metal2 37.5 [expr {$en_y - 0.1}] 37.9 [expr {$en_y + 0.1}] 6
 pin vdda metal1 $row_x [expr {$top - 0.115}] $width [expr {$top + 0.585}] 7
 pin vssa metal1 0 -0.585 $width 0.115 8
+
+# ---------------------------------------------------------------------------
+# Resistance estimates for veetra.resistance: none needed here
+
+set channel [open lna_bias.res w]
+puts $channel "# Generated by layout/lna_bias.tcl: gate, contact and route resistance that the capacitance-only extraction leaves out"
+puts $channel "# No row: lna_bias holds DC nodes and feeds vg through R_f (37 kohm) and vbs through Rbs (18.6 kohm) into Cbs (1.8 pF), so a few ohms of contact and route resistance move no RF figure."
+close $channel
 
 writeall force lna_bias {*}[cellname list children lna_bias]
 gds write lna_bias

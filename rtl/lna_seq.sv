@@ -3,10 +3,11 @@
 // Wake-up sequencer of the LNA, clocked at 32 MHz on its own digital supply.
 // The asynchronous wake request from the microcontroller passes a two-flop
 // synchroniser, and its rising edge asserts en and fc on the same clock edge.
-// fc is released after count clock cycles (count is sampled with the wake edge,
-// and zero gives no pulse), and a falling wake clears both outputs. A wake that
-// falls during fast charge and rises again restarts the count from the new
-// edge, as long as a clock edge samples it low in between.
+// fc is released after count clock cycles but never fewer than
+// FAST_CHARGE_FLOOR (count is sampled with the wake edge, and zero gives the
+// floor). A falling wake clears both outputs, and a wake that falls during fast
+// charge and rises again restarts the count from the new edge, as long as a
+// clock edge samples it low in between.
 module lna_seq (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,6 +16,11 @@ module lna_seq (
     output logic       en,
     output logic       fc
 );
+
+    // Shortest fast charge, 8 cycles (250 ns). A shorter pulse leaves the
+    // gate line to finish charging through the RC filter, which takes
+    // microseconds at ss_cold.
+    localparam logic [3:0] FAST_CHARGE_FLOOR = 4'd8;
 
     logic       wake_meta;
     logic       wake_sync;
@@ -46,8 +52,8 @@ module lna_seq (
             remaining <= 4'd0;
         end else if (!en) begin
             en        <= 1'b1;
-            fc        <= (count != 4'd0);
-            remaining <= count;
+            fc        <= 1'b1;
+            remaining <= (count < FAST_CHARGE_FLOOR) ? FAST_CHARGE_FLOOR : count;
         end else if (fc) begin
             fc        <= (remaining != 4'd1);
             remaining <= remaining - 4'd1;

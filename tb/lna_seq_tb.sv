@@ -8,6 +8,7 @@ module lna_seq_tb;
     localparam int  PERIOD_PS = 31250;
     localparam int  GUARD_PS = 2000;
     localparam int  SYNC_EDGES = 3;
+    localparam int  FAST_CHARGE_FLOOR = 8;
     localparam int  RANDOM_EVENTS = 600;
     localparam int  CYCLE_LIMIT = 20000;
     localparam int  REPORT_LIMIT = 10;
@@ -50,6 +51,10 @@ module lna_seq_tb;
         return $unsigned($random(seed)) % limit;
     endfunction
 
+    function automatic int charge_length(input int setting);
+        return setting < FAST_CHARGE_FLOOR ? FAST_CHARGE_FLOOR : setting;
+    endfunction
+
     // Stimulus timing
     // Every wake and count change lands at least GUARD_PS away from a rising
     // clock edge. The edge that samples it is then known, so the model can be
@@ -78,7 +83,8 @@ module lna_seq_tb;
     // Reference model
     // Wake is taken at every rising edge. The outputs follow the sample from
     // two edges earlier, and fc stays high for the first count edges of a run
-    // of high samples, with count taken at the run's first edge.
+    // of high samples, or FAST_CHARGE_FLOOR edges where count is smaller, with
+    // count taken at the run's first edge.
     logic [1:0] taken = 2'b00;
     int         high_edges = 0;
     int         charge_edges = 0;
@@ -105,7 +111,7 @@ module lna_seq_tb;
         end else begin
             if (taken[1]) begin
                 if (high_edges == 0)
-                    charge_edges = count;
+                    charge_edges = charge_length(count);
                 if (high_edges < 1000)
                     high_edges++;
             end else begin
@@ -166,12 +172,15 @@ module lna_seq_tb;
     endtask
 
     // Directed wake for one count
-    // A plain wake, then a wake that dips low for one sampled edge and must
-    // start the count again. From count 2 up the dip cuts the fast charge.
+    // A plain wake, then a wake that dips low for one sampled edge halfway
+    // through the fast charge and must start the count again.
     task automatic directed_wake(input int setting);
         int   cycles;
         int   dip;
+        int   length;
         logic first_fc;
+
+        length = charge_length(setting);
 
         wait_phase(1, 8000);
         count = setting;
@@ -185,25 +194,27 @@ module lna_seq_tb;
         wait_phase(0, GUARD_PS + 1000);
         count = ~setting;
         count_charge(cycles);
-        if (cycles != setting)
-            fail($sformatf("count %0d: fc high for %0d cycles", setting, cycles));
+        if (cycles != length)
+            fail($sformatf("count %0d: fc high for %0d cycles, expected %0d", setting, cycles,
+                           length));
         wait_phase(4, 20000);
         wake = 1'b0;
 
         wait_phase(6, 5000);
         count = setting;
         wake = 1'b1;
-        dip = setting > 2 ? setting / 2 : 1;
+        dip = length / 2;
         wait_phase(dip, 25000);
         wake = 1'b0;
         wait_phase(1, 25000);
         wake = 1'b1;
         check_en_rise(setting, "second", first_fc);
-        if (setting >= 2 && first_fc !== 1'b1)
+        if (first_fc !== 1'b1)
             fail($sformatf("count %0d: fast charge over before the dip reached it", setting));
         count_charge(cycles);
-        if (cycles != setting)
-            fail($sformatf("count %0d: fc high for %0d cycles after the restart", setting, cycles));
+        if (cycles != length)
+            fail($sformatf("count %0d: fc high for %0d cycles after the restart, expected %0d",
+                           setting, cycles, length));
         wait_phase(3, 15000);
         wake = 1'b0;
         wait_phase(5, 15000);

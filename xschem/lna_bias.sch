@@ -10,25 +10,28 @@ T {iref switch, HVT, 24 um wide. It opens
 in power-down, so the reference source
 draws nothing; wide, so it drops little
 of the source's compliance.} 200 -180 0 0 0.25 0.25 {}
-T {Replica stack at a ratio of 60. M2r is
-half an M2 finger, M1r two M1 fingers.
-Rd1r is 60 times the source winding's
-DC resistance, so M1r sees M1's source
-drop and the copy holds over corners.} 200 280 0 0 0.25 0.25 {}
+T {Replica stack at a ratio of 60. M1r is
+M1ra and M1rb, each two 2.5 um M1 fingers
+on one drain over its own degeneration
+unit, so it sees M1's source drop and the
+copy holds over corners. M2r is half an
+M2 finger and LVT like M2. As a diode it
+sets x, and the cascode gates take vcas
+from x, so d1 follows d1r.} -160 380 0 0 0.25 0.25 {}
 T {Follower closing the diode loop. LVT
 and 80 um wide for the source's
 compliance at ss_cold.} 560 -20 0 0 0.25 0.25 {}
 T {Follower load, a few uA. Its current
-need not match anything.} 560 280 0 0 0.25 0.25 {}
+need not match anything.} 700 170 0 0 0.25 0.25 {}
 T {Gate line filter, about 40 kohm.
 About 280 ns with the 7 pF gate node.} 900 -20 0 0 0.25 0.25 {}
-T {Buffer bias. M9 is one M1 finger over
-two Rd1r, and M9c cascodes it as M2r
-does M1r, so d9 stays near d1r. Half
+T {Buffer bias. M9 is drawn as M1ra, over
+one unit, so it runs at half M1r. M9c
+is LVT like M2r, so d9 tracks d1r. Half
 of iref goes into the 1:1 LVT mirror,
 long so that the unequal drain voltages
 of M7 and M8 matter little, then into
-the diode M4r.} 1260 100 0 0 0.25 0.25 {}
+the diode M4r.} 1260 180 0 0 0.25 0.25 {}
 T {One M4 finger (1.3 um, L 1).
 M4 has 45, about 0.9 mA at tt. L 1
 keeps the copy steady against out's
@@ -50,12 +53,12 @@ N 210 -260 230 -260 {lab=enb}
 N 270 -310 270 -290 {lab=iref}
 N 270 -260 300 -260 {lab=vdda}
 N 270 -30 270 -10 {lab=x}
-N 210 20 230 20 {lab=vcas}
+N 210 20 230 20 {lab=x}
 N 270 50 270 70 {lab=d1r}
 N 270 20 300 20 {lab=vssa}
 N 270 150 270 170 {lab=d1r}
 N 210 200 230 200 {lab=vb}
-N 270 230 270 250 {lab=s1r}
+N 270 230 270 250 {lab=s1ra}
 N 270 200 300 200 {lab=vssa}
 N 620 -150 620 -130 {lab=vdda}
 N 560 -100 580 -100 {lab=x}
@@ -113,11 +116,18 @@ N 1620 470 1620 490 {lab=vbs}
 N 1560 520 1580 520 {lab=enb}
 N 1620 550 1620 570 {lab=vssa}
 N 1620 520 1650 520 {lab=vssa}
+N 270 330 270 350 {lab=d1r}
+N 210 380 230 380 {lab=vb}
+N 270 410 270 430 {lab=s1rb}
+N 270 380 300 380 {lab=vssa}
+N 960 150 960 170 {lab=x}
+N 960 230 960 250 {lab=vcas}
+N 920 200 940 200 {lab=vssa}
 C {devices/ipin.sym} -420 -200 0 0 {name=p1 lab=iref sim_pinnumber=1}
 C {devices/opin.sym} -440 -160 0 0 {name=p2 lab=vb sim_pinnumber=2}
 C {devices/opin.sym} -440 -120 0 0 {name=p3 lab=vg sim_pinnumber=3}
 C {devices/opin.sym} -440 -80 0 0 {name=p4 lab=vbs sim_pinnumber=4}
-C {devices/ipin.sym} -420 -40 0 0 {name=p5 lab=vcas sim_pinnumber=5}
+C {devices/opin.sym} -440 -40 0 0 {name=p5 lab=vcas sim_pinnumber=5}
 C {devices/ipin.sym} -420 0 0 0 {name=p6 lab=en sim_pinnumber=6}
 C {devices/iopin.sym} -440 40 0 0 {name=p7 lab=vdda sim_pinnumber=7}
 C {devices/iopin.sym} -440 80 0 0 {name=p8 lab=vssa sim_pinnumber=8}
@@ -172,7 +182,7 @@ C {devices/lab_pin.sym} 270 -210 0 1 {name=l9 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 210 -260 0 0 {name=l10 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 270 -310 0 1 {name=l11 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 300 -260 0 1 {name=l12 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 250 20 0 0 {name=M2r
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 20 0 0 {name=M2r
 W=2.5
 L=0.15
 nf=1
@@ -183,14 +193,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -30 0 1 {name=l13 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 210 20 0 0 {name=l14 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 210 20 0 0 {name=l14 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 270 70 0 1 {name=l15 sig_type=std_logic lab=d1r}
 C {devices/lab_pin.sym} 300 20 0 1 {name=l16 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=M1r
-W=10
+C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=M1ra
+W=5
 L=0.15
 nf=2
 mult=1
@@ -204,7 +214,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 270 150 0 1 {name=l17 sig_type=std_logic lab=d1r}
 C {devices/lab_pin.sym} 210 200 0 0 {name=l18 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 270 250 0 1 {name=l19 sig_type=std_logic lab=s1r}
+C {devices/lab_pin.sym} 270 250 0 1 {name=l19 sig_type=std_logic lab=s1ra}
 C {devices/lab_pin.sym} 300 200 0 1 {name=l20 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=Mf
 W=80
@@ -285,7 +295,7 @@ C {devices/lab_pin.sym} 1650 -260 0 1 {name=l43 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 20 0 0 {name=M9
 W=5
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -299,7 +309,7 @@ C {devices/lab_pin.sym} 1320 -30 0 1 {name=l44 sig_type=std_logic lab=d9}
 C {devices/lab_pin.sym} 1260 20 0 0 {name=l45 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1320 70 0 1 {name=l46 sig_type=std_logic lab=s9}
 C {devices/lab_pin.sym} 1350 20 0 1 {name=l47 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -120 0 0 {name=M9c
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -120 0 0 {name=M9c
 W=1.25
 L=0.15
 nf=1
@@ -310,7 +320,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -170 0 1 {name=l96 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 1260 -120 0 0 {name=l97 sig_type=std_logic lab=vcas}
@@ -429,30 +439,64 @@ C {devices/lab_pin.sym} 1620 470 0 1 {name=l73 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 1560 520 0 0 {name=l74 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l75 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1650 520 0 1 {name=l76 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_generic_po.sym} 420 300 0 0 {name=Rd1r
+C {sky130_fd_pr/res_generic_po.sym} 420 200 0 0 {name=Rd1ra
 W=2
-L=6.4
+L=14
 model=res_generic_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l90 sig_type=std_logic lab=s1r}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l91 sig_type=std_logic lab=vssa}
-T {Degeneration, 154 ohm (3.2 squares).} 440 290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_generic_po.sym} 1420 120 0 0 {name=Rd9a
+C {devices/lab_pin.sym} 420 170 0 1 {name=l90 sig_type=std_logic lab=s1ra}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l91 sig_type=std_logic lab=vssa}
+T {Degeneration units, about 337 ohm (7 squares).
+Each is 120 times the source winding's DC
+resistance with its route, and two serve M1r.
+One unit for each device holds M9's resistor
+at exactly twice M1r's at every corner. Series
+strips did not, since the kit's resistor heads
+and body move apart over the corners.} 440 360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_generic_po.sym} 1420 120 0 0 {name=Rd9
 W=2
-L=6.4
+L=14
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1420 90 0 1 {name=l92 sig_type=std_logic lab=s9}
-C {devices/lab_pin.sym} 1420 150 0 1 {name=l93 sig_type=std_logic lab=m9}
-C {sky130_fd_pr/res_generic_po.sym} 1420 220 0 0 {name=Rd9b
+C {devices/lab_pin.sym} 1420 150 0 1 {name=l93 sig_type=std_logic lab=vssa}
+
+C {sky130_fd_pr/nfet_01v8.sym} 250 380 0 0 {name=M1rb
+W=5
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 270 330 0 1 {name=l100 sig_type=std_logic lab=d1r}
+C {devices/lab_pin.sym} 210 380 0 0 {name=l101 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 270 430 0 1 {name=l102 sig_type=std_logic lab=s1rb}
+C {devices/lab_pin.sym} 300 380 0 1 {name=l103 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/res_generic_po.sym} 420 300 0 0 {name=Rd1rb
 W=2
-L=6.4
+L=14
 model=res_generic_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1420 190 0 1 {name=l94 sig_type=std_logic lab=m9}
-C {devices/lab_pin.sym} 1420 250 0 1 {name=l95 sig_type=std_logic lab=vssa}
-T {Two Rd1r units: one finger
-needs twice M1r's resistor.} 1440 170 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l104 sig_type=std_logic lab=s1rb}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l105 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 200 0 0 {name=Rcas
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 960 150 0 1 {name=l106 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 960 250 0 1 {name=l107 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l108 sig_type=std_logic lab=vssa}
+T {Rcas, about 18 kohm, keeps the cascode
+decoupling in lna_stage off the loop
+node x. In power-down vcas follows x
+to ground through it.} 900 280 0 0 0.25 0.25 {}

@@ -6,12 +6,19 @@ S {}
 E {}
 T {Veetra LNA output buffer} -480 -340 0 0 0.5 0.5 {}
 T {Follower into the 200 fF mixer input.
-gm about 15 mS at 0.9 mA gives about
-8 GHz of bandwidth into that load.} 160 -120 0 0 0.25 0.25 {}
-T {Current sink, 45 fingers of 1.3 um at
-L 1 like M4r: about 0.9 mA at tt and at
-most 1.03 mA at ff_hot. Its area is small
-enough that its drain adds little to out.} 160 140 0 0 0.25 0.25 {}
+Each gate is fed at one end, so 2.5 um
+fingers keep the gate resistance, which
+the noise figure sees, near 9 ohm (25 ohm
+with 5 um fingers). gm about 16.5 mS at
+1.0 mA gives about 8 GHz of bandwidth
+into that load.} 160 -120 0 0 0.25 0.25 {}
+T {Current sink, 46 fingers of 1.3 um at
+L 1 like M4r: about 1.0 mA at tt and
+1.06 mA at ff_hot, inside the 1.1 mA
+budget. The follower sets the intercept,
+which rises with this current.
+Its area is small enough that its drain
+adds little to out.} 160 140 0 0 0.25 0.25 {}
 N 20 -150 20 -130 {lab=vdda}
 N -40 -100 -20 -100 {lab=tank}
 N 20 -70 20 -50 {lab=out}
@@ -28,7 +35,7 @@ C {devices/iopin.sym} -440 40 0 0 {name=p5 lab=vssa sim_pinnumber=5}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M3
 W=160
 L=0.15
-nf=32
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -43,9 +50,9 @@ C {devices/lab_pin.sym} -40 -100 0 0 {name=l2 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 50 -100 0 1 {name=l4 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M4
-W=58.5
+W=59.8
 L=1
-nf=45
+nf=46
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

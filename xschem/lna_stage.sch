@@ -10,16 +10,18 @@ Its reactance adds to the input loop, so
 it is large. Bottom plate on rfin: the
 plate's substrate capacitance loads the
 50 ohm side, not the gate.} -200 180 0 0 0.25 0.25 {}
-T {Gate-source MIM, 0.29 pF. With Cgs it
+T {Gate-source MIM, 0.25 pF. With Cgs it
 sets C_in, which centres the match
 between ss_cold and ff_hot.} 170 380 0 0 0.25 0.25 {}
-T {Input device, 120 fingers of 5 um.
-gm about 45 mS at 2.6 mA. The
-replica M1r in lna_bias is two fingers.} 380 180 0 0 0.25 0.25 {}
-T {Cascode, 30 fingers of 5 um at the
-density of M2r. Half the first cut's
-width, which leaves Ct a real share
-of the tank capacitance.} 500 -120 0 0 0.25 0.25 {}
+T {Input device, 240 fingers of 2.5 um,
+each fed at one end, so the gate poly
+and contacts come to about 2 ohm. The
+replica in lna_bias is four fingers,
+in the same width bin.} 380 180 0 0 0.25 0.25 {}
+T {Cascode, LVT like M2r, whose diode
+sets vcas, so d1 tracks d1r. 60
+fingers of 2.5 um keep its gate
+resistance near 7 ohm.} 500 -120 0 0 0.25 0.25 {}
 T {Tank trim, 0.13 pF of about 0.85 pF.
 The transformer, M2 drain, M3 gate and
 wiring make up the rest.} 680 -240 0 0 0.25 0.25 {}
@@ -27,16 +29,17 @@ T {De-Q resistor across the tank.
 Holds QL at about 3.5, so k*QL = 0.88
 stays under n/0.6 = 0.97.} 1000 -240 0 0 0.25 0.25 {}
 T {en receiver on vdda} -140 880 0 0 0.25 0.25 {}
-T {Cascode gate driver. vcas is at vdda
-when on, at ground in power-down. Mcp
-is HVT: it leaks less at ff_hot.} 210 880 0 0 0.25 0.25 {}
-T {vcas decoupling, four 22.5 um units, 4 pF} 520 780 0 0 0.25 0.25 {}
+T {vcas pull-down for power-down.
+vcas comes from the bias replica.} 210 880 0 0 0.25 0.25 {}
+T {vcas decoupling, three 22.5 um units,
+3 pF. More slows the wake-up, since
+iref alone charges it through Rcas.} 520 780 0 0 0.25 0.25 {}
 N -150 50 -150 70 {lab=vg}
 N -150 130 -150 150 {lab=rfin}
 N 250 250 250 270 {lab=vg}
 N 250 330 250 350 {lab=src}
 N 420 50 420 70 {lab=d1}
-N 360 100 380 100 {lab=g1}
+N 360 100 380 100 {lab=vg}
 N 420 130 420 150 {lab=src}
 N 420 100 450 100 {lab=vssa}
 N 420 -190 420 -170 {lab=tank}
@@ -56,10 +59,6 @@ N -80 750 -80 770 {lab=enb}
 N -140 800 -120 800 {lab=en}
 N -80 830 -80 850 {lab=vssa}
 N -80 800 -50 800 {lab=vssa}
-N 270 650 270 670 {lab=vcas}
-N 210 620 230 620 {lab=enb}
-N 270 570 270 590 {lab=vdda}
-N 270 620 300 620 {lab=vdda}
 N 270 750 270 770 {lab=vcas}
 N 210 800 230 800 {lab=enb}
 N 270 830 270 850 {lab=vssa}
@@ -68,7 +67,7 @@ N 560 660 560 680 {lab=vcas}
 N 560 740 560 760 {lab=vssa}
 C {devices/ipin.sym} -420 -200 0 0 {name=p1 lab=rfin sim_pinnumber=1}
 C {devices/iopin.sym} -440 -160 0 0 {name=p2 lab=vg sim_pinnumber=2}
-C {devices/opin.sym} -440 -120 0 0 {name=p3 lab=vcas sim_pinnumber=3}
+C {devices/ipin.sym} -420 -120 0 0 {name=p3 lab=vcas sim_pinnumber=3}
 C {devices/iopin.sym} -440 -80 0 0 {name=p4 lab=tank sim_pinnumber=4}
 C {devices/iopin.sym} -440 -40 0 0 {name=p5 lab=src sim_pinnumber=5}
 C {devices/ipin.sym} -420 0 0 0 {name=p6 lab=en sim_pinnumber=6}
@@ -77,13 +76,13 @@ C {devices/iopin.sym} -440 80 0 0 {name=p8 lab=vssa sim_pinnumber=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 100 0 0 {name=Cc model=cap_mim_m3_1 W=28.5 L=28.5 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} -150 50 0 1 {name=l1 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -150 150 0 1 {name=l2 sig_type=std_logic lab=rfin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=Cex model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=Cex model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 250 0 1 {name=l5 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 250 350 0 1 {name=l6 sig_type=std_logic lab=src}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M1
 W=600
 L=0.15
-nf=120
+nf=240
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -94,13 +93,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l7 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 360 100 0 0 {name=l8 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 360 100 0 0 {name=l8 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 420 150 0 1 {name=l9 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 450 100 0 1 {name=l10 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -140 0 0 {name=M2
 W=150
 L=0.15
-nf=30
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -108,7 +107,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -190 0 1 {name=l13 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 360 -140 0 0 {name=l14 sig_type=std_logic lab=vcas}
@@ -160,23 +159,6 @@ C {devices/lab_pin.sym} -80 750 0 1 {name=l28 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} -140 800 0 0 {name=l29 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -80 850 0 1 {name=l30 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -50 800 0 1 {name=l31 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 250 620 0 0 {name=Mcp
-W=4
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 270 670 0 1 {name=l32 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 210 620 0 0 {name=l33 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 270 570 0 1 {name=l34 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 300 620 0 1 {name=l35 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 250 800 0 0 {name=Mcn
 W=1
 L=0.15
@@ -194,18 +176,6 @@ C {devices/lab_pin.sym} 270 750 0 1 {name=l36 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 210 800 0 0 {name=l37 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 270 850 0 1 {name=l38 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 300 800 0 1 {name=l39 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 710 0 0 {name=Ccas model=cap_mim_m3_1 W=22.5 L=22.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 710 0 0 {name=Ccas model=cap_mim_m3_1 W=22.5 L=22.5 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 560 660 0 1 {name=l40 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 560 760 0 1 {name=l41 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/res_generic_po.sym} 250 100 0 0 {name=Rg
-W=13.25
-L=1.65
-model=res_generic_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 250 70 0 1 {name=l90 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 250 130 0 1 {name=l91 sig_type=std_logic lab=g1}
-T {Gate resistor, 6 ohm. Without it the
-extracted fingers of M1 show negative
-input resistance near 8 GHz at ss_cold,
-above the source node's resonance.} 100 140 0 0 0.25 0.25 {}
