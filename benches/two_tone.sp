@@ -28,8 +28,10 @@ option reltol=1e-5 vntol=1e-9
 * The maximum step equals the print step, so the record holds the solver's own
 * points on a uniform grid. At -41 dBm, 5 ps reads IIP3 0.02 dB from 2.5 ps and
 * 10 ps reads it 0.09 dB off.
-* 500 ns to settle, then 200 ns (two beat periods) for the spectrum
-tran 5p 700n 490n 5p
+* 200 ns to settle, then 200 ns (two beat periods) for the spectrum. At ss_cold
+* and -26 dBm, ending the window at 400 rather than 700 ns moves IIP3 by under
+* 0.001 dB and leaves the floor 73 dB under IM3.
+tran 5p 400n 190n 5p
 wrdata two_tone.txt v(emf) v(out)
 .endc
 .end

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import subprocess
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import cli
 from veetra import twotone
 from veetra.measure import MeasureError
 from veetra.twotone import TwoToneError
@@ -33,7 +35,7 @@ def available_amplitude(pin_dbm):
     return math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def time_grid(span=210e-9, step=STEP, start=490e-9):
+def time_grid(span=210e-9, step=STEP, start=190e-9):
     return start + step * np.arange(int(round(span / step)) + 1)
 
 
@@ -70,21 +72,8 @@ def run_measure(*args):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-def printed(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, number = line.split(" = ")
-        values[name] = float(number)
-    return values
-
-
 def assert_cli_error(result, message):
-    assert result.returncode == 1
-    assert result.stdout == ""
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("veetra.twotone: error:"), result.stderr
-    assert message in lines[0]
+    cli.assert_cli_error(result, "veetra.twotone", message)
 
 
 # Known answers
@@ -101,7 +90,7 @@ def test_cubic_gives_textbook_intercept(pin_dbm):
 
 
 def test_cubic_through_the_command_line(tmp_path):
-    values = printed(run_measure(cubic_record(tmp_path / "cubic.txt", -45.0), "--window", "200n"))
+    values = cli.printed(run_measure(cubic_record(tmp_path / "cubic.txt", -45.0), "--window", "200n"))
     assert set(values) == set(twotone.FIGURES)
     assert values["iip3_dbm"] == pytest.approx(IIP3_DBM, abs=0.02)
 
@@ -288,20 +277,39 @@ def test_level_checks():
 
 
 @pytest.mark.parametrize("fund_slope, im3_slope, message", [
-    (0.7, 3.0, "fundamental's slope"),
-    (1.0, 3.7, "IM3 slope"),
-    (1.0, 2.2, "IM3 slope"),
+    (0.9, 3.0, "fundamental's slope of 0.9 is outside its expected range of 0.95 to 1.05"),
+    (1.1, 3.0, "fundamental's slope of 1.1 is outside"),
+    (1.0, 3.36, "IM3 slope of 3.36 is outside its expected range of 2.8 to 3.2"),
+    (1.0, 2.6, "IM3 slope of 2.6 is outside"),
 ])
-def test_slopes_out_of_range_refused(fund_slope, im3_slope, message):
-    levels = [{"pin_dbm": pin, "fund_dbm": fund_slope * pin, "im3_dbm": im3_slope * pin}
+def test_slopes_out_of_range_noted(fund_slope, im3_slope, message):
+    levels = [{"pin_dbm": pin, "fund_dbm": fund_slope * pin, "im3_dbm": im3_slope * pin - 20}
               for pin in (-41, -36, -31)]
-    with pytest.raises(TwoToneError, match=message):
-        twotone.fit(levels)
+    fitted = twotone.fit(levels)
+    assert fitted["fund_slope"] == pytest.approx(fund_slope)
+    assert fitted["im3_slope"] == pytest.approx(im3_slope)
+    notes = twotone.slope_notes(fitted)
+    assert len(notes) == 1 and message in notes[0]
+
+
+def test_slope_just_outside_reads_as_outside():
+    levels = [{"pin_dbm": pin, "fund_dbm": 0.9497 * pin, "im3_dbm": 3.0 * pin} for pin in (-41, -36, -31)]
+    assert "slope of 0.9497 is outside" in twotone.slope_notes(twotone.fit(levels))[0]
+
+
+def test_slopes_in_range_give_no_note():
+    assert twotone.slope_notes(twotone.fit([cubic_figures(level) for level in (-60, -55, -50)])) == []
 
 
 def test_fit_needs_three_levels():
     with pytest.raises(TwoToneError, match="at least three"):
         twotone.fit([cubic_figures(-45.0), cubic_figures(-40.0)])
+
+
+def test_parallel_lines_refused():
+    levels = [{"pin_dbm": pin, "fund_dbm": pin, "im3_dbm": pin - 60} for pin in (-41, -36, -31)]
+    with pytest.raises(TwoToneError, match="do not cross"):
+        twotone.fit(levels)
 
 
 def test_scratch_config(tmp_path, monkeypatch):
@@ -316,26 +324,49 @@ def test_scratch_config(tmp_path, monkeypatch):
                                             tomllib.loads(twotone.CONFIG.read_text())["bench"]}
 
 
-MODEL_LINE = ("model tt: gain_db=19.1, nf_db=3.4, iip3_dbm=-9.8, iip3_m1_dbm=1.9, "
-              "iip3_buffer_dbm=-9.9, m1_gm_ms=44.25 and 5 more")
+def test_default_corners_are_in_the_configuration():
+    assert set(twotone.CORNERS) <= set(twotone.known_corners())
+    assert set(twotone.LEVELS_DBM) == set(twotone.CORNERS)
 
 
-def fake_signoff(model_line=MODEL_LINE, model_code=0,
-                 run_line=None):
-    """Stands in for signoff: two-tone runs from the cubic, then the model bench."""
+MODEL_IIP3 = {"tt": -9.8, "ss_cold": -13.1}
+
+
+def model_line(corner):
+    return (f"model {corner}: gain_db=19.1, nf_db=3.4, iip3_dbm={MODEL_IIP3[corner]}, "
+            f"iip3_m1_dbm=1.9, iip3_buffer_dbm=-9.9, m1_gm_ms=44.25 and 5 more")
+
+
+def fake_signoff(model_lines=None, model_code=0, run_line=None, figures=cubic_figures):
+    """Stands in for signoff: two-tone runs from the cubic, and the model bench."""
     calls = []
 
     def signoff(arguments):
         calls.append(arguments)
+        corner = arguments[arguments.index("--corner") + 1]
         if arguments[2] == "model":
-            return model_code, model_line + "\nNot a sign-off.\n"
+            line = (model_lines or {}).get(corner, model_line(corner))
+            return model_code, line + "\nNot a sign-off.\n"
         level = float(arguments[arguments.index("--at") + 1].split("=")[1])
-        figures = cubic_figures(level)
-        line = run_line or (f"two_tone tt pin_dbm={level}: "
-                            + ", ".join(f"{name}={value:.5g}" for name, value in figures.items()))
+        line = run_line or (f"two_tone {corner} pin_dbm={level}: "
+                            + ", ".join(f"{name}={value:.5g}" for name, value in figures(level).items()))
         return 0, "Configured netlists\n" + line + "\n"
 
     return signoff, calls
+
+
+def clipped_figures(level):
+    """A response whose IM3 rises at 3.36 dB/dB and whose gain falls with level."""
+    fund = level + 20 - 0.06 * (level + 46)
+    im3 = 3.36 * (level + 46) - 110
+    return {"pin_dbm": level, "fund_dbm": fund, "im3_dbm": im3, "gain_db": fund - level,
+            "iip3_dbm": level + (fund - im3) / 2, "iip3_lower_dbm": level + (fund - im3) / 2,
+            "iip3_upper_dbm": level + (fund - im3) / 2, "floor_dbm": -150.0}
+
+
+def level_calls(calls, corner):
+    return sorted(float(call[call.index("--at") + 1].split("=")[1]) for call in calls
+                  if call[2] == "two_tone" and call[call.index("--corner") + 1] == corner)
 
 
 @pytest.fixture
@@ -345,47 +376,169 @@ def driver(tmp_path, monkeypatch):
     return tmp_path / "linearity.rst"
 
 
-def test_report_written_with_the_model_figure(driver, monkeypatch, capsys):
+def test_report_written_with_both_corners(driver, monkeypatch, capsys):
     signoff, calls = fake_signoff()
     monkeypatch.setattr(twotone, "signoff", signoff)
     assert twotone.main(["--levels", "-60", "-55", "-50"]) == 0
 
     text = driver.read_text()
     lines = text.splitlines()
+    flat = " ".join(text.split())
     assert lines[0] == ".. Generated by veetra/twotone.py (make two-tone); do not edit."
-    assert "signoff sim build/two_tone/lna_two_tone.toml two_tone --corner tt --at pin_dbm=LEVEL" in text
-    assert "-60.0" in text and "-55.0" in text and "-50.0" in text
-    fitted = re.search(r"cross at an input of (\S+) dBm", text.replace("\n", " "))
-    assert float(fitted.group(1)) == pytest.approx(IIP3_DBM, abs=0.05)
-    rows = dict(match.groups() for match in
-                map(re.compile(r"^(model|transient less model) {2,}(\S+)$").match, lines) if match)
-    assert rows["model"] == "-9.80"
-    assert "model, M1 alone            1.90" in lines
-    assert "model, follower M3 alone   -9.90" in lines
-    assert "products of M1 and the follower M3" in " ".join(text.split())
-    assert float(rows["transient less model"]) == pytest.approx(IIP3_DBM + 9.8, abs=0.05)
-    assert "agree within 0.5 dB" in text
+    assert "two_tone --corner CORNER --at pin_dbm=LEVEL" in text
+    assert "model --corner CORNER --samples 0" in text
+    assert "Results at tt" in lines and "Results at ss_cold" in lines
+    assert lines.index("Results at tt") < lines.index("Results at ss_cold")
 
-    levels = sorted(call[call.index("--at") + 1] for call in calls if call[2] == "two_tone")
-    assert levels == ["pin_dbm=-50", "pin_dbm=-55", "pin_dbm=-60"]
+    fitted = re.findall(r"cross at an input of (\S+) dBm", flat)
+    assert [float(value) for value in fitted] == pytest.approx([IIP3_DBM] * 2, abs=0.05)
+    rows = [match.groups() for match in
+            map(re.compile(r"^(model|fitted less model) {2,}(\S+)$").match, lines) if match]
+    assert rows[0] == ("model", "-9.80")
+    assert rows[2] == ("model", "-13.10")
+    assert float(rows[1][1]) == pytest.approx(IIP3_DBM + 9.8, abs=0.05)
+    assert float(rows[3][1]) == pytest.approx(IIP3_DBM + 13.1, abs=0.05)
+    assert any(re.fullmatch(r"model, follower M3 alone +-9.90", line) for line in lines)
+    assert "At tt the fitted crossing and the model agree within 0.5 dB" in flat
+    assert "At ss_cold the fitted crossing reads 3.1 dB above the model" in flat
+    assert "Both slopes lie within their expected ranges." in flat
+    assert "products of M1 and the follower M3" in flat
+    assert "``python3 -m veetra.twotone --levels -60 -55 -50``" in text
+
+    assert level_calls(calls, "tt") == [-60, -55, -50]
+    assert level_calls(calls, "ss_cold") == [-60, -55, -50]
     assert all(call[-2:] == ["-j", "1"] for call in calls)
-    assert "fitted IIP3" in capsys.readouterr().out
+    assert all(call[1].endswith("lna_two_tone.toml") for call in calls)
+    out = capsys.readouterr().out
+    assert "tt slopes" in out and "ss_cold slopes" in out
+
+
+def test_each_corner_keeps_its_record(driver, monkeypatch):
+    signoff, _ = fake_signoff()
+    monkeypatch.setattr(twotone, "signoff", signoff)
+    twotone.main(["--levels", "-60", "-55", "-50"])
+    for corner in twotone.CORNERS:
+        record = twotone.read_record(corner)
+        assert record["corner"] == corner
+        assert [level["pin_dbm"] for level in record["levels"]] == pytest.approx([-60, -55, -50], abs=1e-6)
+        assert record["model"]["iip3_dbm"] == MODEL_IIP3[corner]
+        assert record["cpu_seconds"] >= 0 and record["wall_seconds"] >= 0
+    assert (twotone.WORK / "ss_cold" / "figures.json").is_file()
+
+
+def test_default_levels_of_each_corner(driver, monkeypatch):
+    signoff, calls = fake_signoff()
+    monkeypatch.setattr(twotone, "signoff", signoff)
+    assert twotone.main([]) == 0
+    assert level_calls(calls, "tt") == list(twotone.LEVELS_DBM["tt"])
+    assert level_calls(calls, "ss_cold") == list(twotone.LEVELS_DBM["ss_cold"])
+    assert sum(call[2] == "model" for call in calls) == 2
+
+
+def test_slope_outside_its_range_is_stated(driver, monkeypatch):
+    signoff, _ = fake_signoff(figures=clipped_figures)
+    monkeypatch.setattr(twotone, "signoff", signoff)
+    twotone.main(["--levels", "-46", "-41", "-36", "-31", "-26"])
+    flat = " ".join(driver.read_text().split())
+    assert "The IM3 slope of 3.36 is outside its expected range of 2.8 to 3.2." in flat
+    assert "The gain at -26 dBm is 1.20 dB below its value at -46 dBm." in flat
+    assert "not a third-order intercept" in flat
+
+
+def test_one_corner_reruns_and_the_other_is_read(driver, monkeypatch):
+    signoff, _ = fake_signoff()
+    monkeypatch.setattr(twotone, "signoff", signoff)
+    twotone.main(["--levels", "-60", "-55", "-50"])
+    signoff, calls = fake_signoff()
+    monkeypatch.setattr(twotone, "signoff", signoff)
+    assert twotone.main(["--corners", "tt", "--levels", "-58", "-53", "-48"]) == 0
+    assert level_calls(calls, "ss_cold") == [] and level_calls(calls, "tt") == [-58, -53, -48]
+    text = driver.read_text()
+    assert "``python3 -m veetra.twotone --corners tt --levels -58 -53 -48``" in text
+    assert "``python3 -m veetra.twotone --levels -60 -55 -50``" in text
+    assert "Results at ss_cold" in text
+
+
+def test_missing_record_of_the_other_corner_fails(driver, monkeypatch, capsys):
+    signoff, _ = fake_signoff()
+    monkeypatch.setattr(twotone, "signoff", signoff)
+    with pytest.raises(SystemExit) as stop:
+        twotone.main(["--corners", "tt", "--levels", "-60", "-55", "-50"])
+    assert stop.value.code == 1
+    assert "no record of the two-tone run at ss_cold" in capsys.readouterr().err
+    assert not driver.exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{", "cannot read"),
+    ("[]", "not a record"),
+    ('{"corner": "ss_cold"}', "no command"),
+])
+def test_unreadable_record_fails(driver, monkeypatch, capsys, text, message):
+    signoff, _ = fake_signoff()
+    monkeypatch.setattr(twotone, "signoff", signoff)
+    twotone.main(["--levels", "-60", "-55", "-50"])
+    driver.unlink()
+    (twotone.WORK / "ss_cold" / "figures.json").write_text(text)
+    with pytest.raises(SystemExit):
+        twotone.main(["--corners", "tt", "--levels", "-60", "-55", "-50"])
+    assert message in capsys.readouterr().err
+    assert not driver.exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["levels"][1].update(im3_dbm=float("nan")), "garbled record"),
+    (lambda data: data["levels"][1].pop("floor_dbm"), "garbled record"),
+    (lambda data: data["levels"].pop(), "at least three"),
+    (lambda data: data["model"].pop("iip3_dbm"), "no model iip3_dbm"),
+    (lambda data: data.update(corner="tt"), "not ss_cold"),
+    (lambda data: data.update(started="yesterday"), "garbled record"),
+])
+def test_garbled_record_fails(driver, monkeypatch, change, message):
+    signoff, _ = fake_signoff()
+    monkeypatch.setattr(twotone, "signoff", signoff)
+    twotone.main(["--levels", "-60", "-55", "-50"])
+    path = twotone.WORK / "ss_cold" / "figures.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(TwoToneError, match=message):
+        twotone.read_record("ss_cold")
+
+
+def test_unknown_corner_refused(driver, monkeypatch, capsys):
+    signoff, calls = fake_signoff()
+    monkeypatch.setattr(twotone, "signoff", signoff)
+    with pytest.raises(SystemExit):
+        twotone.main(["--corners", "tt", "hot_nowhere"])
+    assert "no corner hot_nowhere" in capsys.readouterr().err
+    assert calls == []
+
+
+def test_corner_without_levels_refused(driver, monkeypatch, capsys):
+    signoff, calls = fake_signoff()
+    monkeypatch.setattr(twotone, "signoff", signoff)
+    with pytest.raises(SystemExit):
+        twotone.main(["--corners", "ff_hot"])
+    assert "no levels are set for ff_hot" in capsys.readouterr().err
+    assert calls == []
 
 
 def test_report_says_which_side_the_transient_lies(driver, monkeypatch):
-    signoff, _ = fake_signoff(model_line="model tt: iip3_dbm=-6.0")
+    signoff, _ = fake_signoff(model_lines={"tt": "model tt: iip3_dbm=-6.0"})
     monkeypatch.setattr(twotone, "signoff", signoff)
     twotone.main(["--levels", "-60", "-55", "-50"])
     text = " ".join(driver.read_text().split())
-    assert "the transient reads 4.0 dB below the model" in text
+    assert "At tt the fitted crossing reads 4.0 dB below the model" in text
 
 
 @pytest.mark.parametrize("options, message", [
-    ({"model_code": 1, "model_line": "SIGNOFF ERROR: bench model: No module named veetra.model_bench"},
+    ({"model_code": 1, "model_lines": {"tt": "SIGNOFF ERROR: bench model: No module named veetra.model_bench"}},
      "model bench at tt: signoff exited 1"),
-    ({"model_line": "model tt: gain_db=19.1, nf_db=3.4"}, "no iip3_dbm"),
-    ({"model_line": "model tt: gain_db=19.1, nf_db=3.4 and 9 more"}, "no iip3_dbm"),
-    ({"model_line": "model tt: gain_db=19.1, iip3_dbm=-9.8 and more"}, "cannot read"),
+    ({"model_lines": {"ss_cold": "model ss_cold: gain_db=19.1, nf_db=3.4"}}, "no iip3_dbm"),
+    ({"model_lines": {"tt": "model tt: gain_db=19.1, nf_db=3.4 and 9 more"}}, "no iip3_dbm"),
+    ({"model_lines": {"tt": "model tt: gain_db=19.1, iip3_dbm=-9.8 and more"}}, "cannot read"),
+    ({"model_lines": {"ss_cold": "model tt: gain_db=19.1, iip3_dbm=-9.8"}}, "0 lines of figures"),
     ({"run_line": "two_tone tt: no line 'name = number' was printed"}, "cannot read"),
 ])
 def test_failure_leaves_no_report(driver, monkeypatch, capsys, options, message):
@@ -398,10 +551,16 @@ def test_failure_leaves_no_report(driver, monkeypatch, capsys, options, message)
     assert not driver.exists()
 
 
-def test_failed_run_leaves_no_report(driver, monkeypatch, capsys):
+def test_failed_run_leaves_no_report_and_no_record(driver, monkeypatch, capsys):
+    signoff, _ = fake_signoff()
+    monkeypatch.setattr(twotone, "signoff", signoff)
+    twotone.main(["--levels", "-60", "-55", "-50"])
+    driver.unlink()
     monkeypatch.setattr(twotone, "signoff", lambda arguments: (1, "SIGNOFF ERROR: deck failed"))
     with pytest.raises(SystemExit) as stop:
         twotone.main([])
     assert stop.value.code == 1
     assert "signoff exited 1 (SIGNOFF ERROR: deck failed)" in capsys.readouterr().err
     assert not driver.exists()
+    assert not (twotone.WORK / "tt" / "figures.json").exists()
+    assert (twotone.WORK / "ss_cold" / "figures.json").exists()

@@ -1,12 +1,15 @@
-"""Two-tone intercept of the amplifier at tt, from transients on the extracted cells."""
+"""Two-tone intercept of the amplifier at tt and ss_cold, from transients on the extracted cells."""
 
 import datetime
+import json
 import math
 import re
+import resource
 import subprocess
 import sys
 import textwrap
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,23 +23,34 @@ CONFIG = ROOT / "signoff" / "lna.toml"
 WORK = ROOT / "build" / "two_tone"
 SCRATCH_NAME = "lna_two_tone"
 REPORT = ROOT / "doc" / "linearity.rst"
+RECORD_FILE = "figures.json"
 
 BENCH = "two_tone"
 DECK = "benches/two_tone.sp"
 RECORD = "two_tone.txt"
-CORNER = "tt"
+
+# ss_cold is where the model puts the intercept lowest
+CORNERS = ("tt", "ss_cold")
+
+# Each corner's levels reach about 5 dB into the onset of clipping, where the
+# gain has begun to fall, so that the report shows where the fit stops holding.
+LEVELS_DBM = {
+    "tt": (-41.0, -36.0, -31.0, -26.0, -21.0),
+    "ss_cold": (-46.0, -41.0, -36.0, -31.0, -26.0),
+}
+WORKERS = 2
 
 LOWER = 2.44e9
 UPPER = 2.45e9
 WINDOW = 200e-9
-SETTLE = 500e-9
+SETTLE = 200e-9
 STEP = 5e-12
 RS = 50.0
-LEVELS_DBM = (-41.0, -36.0, -31.0)
-WORKERS = 2
 
-FUNDAMENTAL_SLOPE = (0.8, 1.2)
-IM3_SLOPE = (2.5, 3.5)
+# Within these slopes the fitted crossing is taken as a third-order intercept
+FUNDAMENTAL_SLOPE = (0.95, 1.05)
+IM3_SLOPE = (2.8, 3.2)
+
 FLOOR_MARGIN_DB = 20.0
 LEVEL_TOLERANCE_DB = 0.01
 TONE_BALANCE_DB = 0.05
@@ -49,6 +63,8 @@ POINTS_PER_PERIOD = 40
 
 FIGURES = ("pin_dbm", "fund_dbm", "im3_dbm", "gain_db", "iip3_dbm",
            "iip3_lower_dbm", "iip3_upper_dbm", "floor_dbm")
+
+RECORD_KEYS = ("corner", "command", "started", "wall_seconds", "cpu_seconds", "levels", "model")
 
 FIGURE_ITEM = re.compile(r"^\s*(?P<name>[A-Za-z_][\w.]*)\s*=\s*(?P<value>\S+)\s*$")
 
@@ -187,7 +203,8 @@ def fit(levels):
     """Straight lines through the fundamental and IM3 against the input level.
 
     levels holds one figures dict per level. Returns the slopes, the fitted
-    intercept (where the lines cross) and the intercepts of both lines.
+    intercept (where the lines cross) and the intercepts of both lines. Slopes
+    outside their expected ranges are kept; slope_notes says so.
     """
     if len(levels) < 3:
         raise TwoToneError(f"the fit needs at least three levels, got {len(levels)}")
@@ -196,20 +213,27 @@ def fit(levels):
         raise TwoToneError("two levels have the same input power")
     fund_slope, fund_offset = np.polyfit(pin, [figures["fund_dbm"] for figures in levels], 1)
     im3_slope, im3_offset = np.polyfit(pin, [figures["im3_dbm"] for figures in levels], 1)
-    result = {
+    if abs(im3_slope - fund_slope) < 0.1:
+        raise TwoToneError(f"the fundamental and IM3 rise alike ({fund_slope:.3f} and "
+                           f"{im3_slope:.3f}), so their lines do not cross")
+    return {
         "fund_slope": float(fund_slope),
         "im3_slope": float(im3_slope),
         "fund_offset_db": float(fund_offset),
         "im3_offset_db": float(im3_offset),
+        "iip3_dbm": float((fund_offset - im3_offset) / (im3_slope - fund_slope)),
     }
-    low, high = FUNDAMENTAL_SLOPE
-    if not low <= fund_slope <= high:
-        raise TwoToneError(f"the fundamental's slope is {fund_slope:.3f}, outside {low} to {high}")
-    low, high = IM3_SLOPE
-    if not low <= im3_slope <= high:
-        raise TwoToneError(f"the IM3 slope is {im3_slope:.3f}, outside {low} to {high}")
-    result["iip3_dbm"] = float((fund_offset - im3_offset) / (im3_slope - fund_slope))
-    return result
+
+
+def slope_notes(fitted):
+    """A sentence for each slope outside its expected range."""
+    notes = []
+    for key, name, (low, high) in (("fund_slope", "fundamental's slope", FUNDAMENTAL_SLOPE),
+                                   ("im3_slope", "IM3 slope", IM3_SLOPE)):
+        if not low <= fitted[key] <= high:
+            notes.append(f"The {name} of {fitted[key]:.4g} is outside its expected range of "
+                         f"{low:g} to {high:g}.")
+    return notes
 
 
 def check_level(level, figures):
@@ -238,15 +262,32 @@ def scratch_config():
     return path
 
 
+def known_corners():
+    """Corner names of signoff/lna.toml and the file it includes."""
+    try:
+        data = tomllib.loads(CONFIG.read_text())
+        parts = [data]
+        if "include" in data:
+            parts.append(tomllib.loads((ROOT / data["include"]).read_text()))
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TwoToneError(f"cannot read the corners of {shown(CONFIG)}: {error}") from None
+    return [corner["name"] for part in parts for corner in part.get("corner", [])]
+
+
 def signoff(arguments):
     """Runs signoff; returns its exit code and its output."""
     result = subprocess.run(["signoff", *arguments], cwd=ROOT, capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
 
 
-def parse_figures(text, bench, what):
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def parse_figures(text, bench, what, corner="tt"):
     """The figures of the line that signoff prints for one run of a bench."""
-    pattern = re.compile(rf"^{re.escape(bench)} {CORNER}(?: [^:]*)?: (?P<figures>.*)$")
+    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: (?P<figures>.*)$")
     lines = [match["figures"] for match in map(pattern.match, text.splitlines()) if match]
     if len(lines) != 1:
         last = (text.strip().splitlines() or ["no output"])[-1]
@@ -276,39 +317,140 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def run_level(config, level):
-    folder = WORK / f"pin{level:+g}dbm"
-    arguments = ["sim", shown(config), BENCH, "--corner", CORNER,
-                 "--at", f"pin_dbm={level:g}", "--out", shown(folder), "-j", "1"]
+def level_command(config, corner, level="LEVEL"):
+    return ["sim", shown(config), BENCH, "--corner", corner, "--at", f"pin_dbm={level}"]
+
+
+def model_command(config, corner):
+    # The nominal run alone; the model's mismatch row would print a second line
+    return ["sim", shown(config), "model", "--corner", corner, "--samples", "0"]
+
+
+def run_level(config, corner, level):
+    folder = WORK / corner / f"pin{level:+g}dbm"
+    arguments = level_command(config, corner, f"{level:g}") + ["--out", shown(folder), "-j", "1"]
     code, output = signoff(arguments)
-    what = f"two-tone run at {level:g} dBm"
+    what = f"two-tone run at {corner}, {level:g} dBm"
     if code != 0:
         last = (output.strip().splitlines() or ["no output"])[-1]
         raise TwoToneError(f"{what}: signoff exited {code} ({last})")
-    figures = parse_figures(output, BENCH, what)
+    figures = parse_figures(output, BENCH, what, corner)
     check_level(level, figures)
     return figures
 
 
-def model_figures():
-    # The nominal run alone; the model's mismatch row would print a second line
-    arguments = ["sim", shown(CONFIG), "model", "--corner", CORNER, "--samples", "0",
-                 "--out", shown(WORK / "model"), "-j", "1"]
+def model_figures(config, corner):
+    arguments = model_command(config, corner) + ["--out", shown(WORK / corner / "model"), "-j", "1"]
     code, output = signoff(arguments)
-    what = "model bench at tt"
+    what = f"model bench at {corner}"
     if code != 0:
         last = (output.strip().splitlines() or ["no output"])[-1]
         raise TwoToneError(f"{what}: signoff exited {code} ({last}); no model IIP3 to compare with")
-    figures = parse_figures(output, "model", what)
+    figures = parse_figures(output, "model", what, corner)
     if "iip3_dbm" not in figures:
         raise TwoToneError(f"{what}: no iip3_dbm among the figures printed "
                            f"({', '.join(figures) or 'none'})")
     return figures
 
 
-def run_levels(config, levels, workers=WORKERS):
+def run_jobs(jobs, workers):
+    """Results of the jobs in order; the first failure cancels those not yet started."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda level: run_level(config, level), levels))
+        futures = [pool.submit(job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+
+def run_corner(config, corner, levels, workers, command):
+    """Every level and the model bench at one corner, kept as the corner's record.
+
+    The old record goes first, so that a failed run leaves none.
+    """
+    record_path(corner).unlink(missing_ok=True)
+    started = datetime.datetime.now()
+    clock = time.monotonic()
+    cpu = child_cpu_seconds()
+    jobs = [lambda: model_figures(config, corner)]
+    jobs += [lambda level=level: run_level(config, corner, level) for level in sorted(levels)]
+    model, *results = run_jobs(jobs, workers)
+    fit(results)
+    record = {
+        "corner": corner,
+        "command": command,
+        "started": started.isoformat(timespec="seconds"),
+        "wall_seconds": round(time.monotonic() - clock, 1),
+        "cpu_seconds": round(child_cpu_seconds() - cpu, 1),
+        "levels": results,
+        "model": model,
+    }
+    write_record(record)
+    return record
+
+
+# Records
+
+def record_path(corner):
+    return WORK / corner / RECORD_FILE
+
+
+def write_record(record):
+    path = record_path(record["corner"])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.tmp")
+    temporary.write_text(json.dumps({"generator": "veetra/twotone.py", **record}, indent=1) + "\n")
+    temporary.replace(path)
+    return path
+
+
+def finite(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{value!r} is not a finite number")
+    return float(value)
+
+
+def read_record(corner):
+    """A corner's record, checked, with its fit; a missing or garbled one fails."""
+    path = record_path(corner)
+    where = shown(path)
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise TwoToneError(f"{where}: no record of the two-tone run at {corner}; "
+                           f"run make two-tone CORNERS={corner}") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise TwoToneError(f"{where}: cannot read: {error}") from None
+    if not isinstance(data, dict):
+        raise TwoToneError(f"{where}: not a record")
+    missing = [key for key in RECORD_KEYS if key not in data]
+    if missing:
+        raise TwoToneError(f"{where}: no {', '.join(missing)}")
+    if data["corner"] != corner:
+        raise TwoToneError(f"{where}: the record is of {data['corner']!r}, not {corner}")
+    try:
+        if not isinstance(data["command"], str) or not isinstance(data["levels"], list):
+            raise ValueError("the command or the levels are of the wrong kind")
+        record = {
+            "corner": corner,
+            "command": data["command"],
+            "started": datetime.datetime.fromisoformat(data["started"]),
+            "wall_seconds": finite(data["wall_seconds"]),
+            "cpu_seconds": finite(data["cpu_seconds"]),
+            "levels": [{name: finite(level[name]) for name in FIGURES} for level in data["levels"]],
+            "model": {name: finite(value) for name, value in data["model"].items()},
+        }
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise TwoToneError(f"{where}: garbled record: {error}") from None
+    if "iip3_dbm" not in record["model"]:
+        raise TwoToneError(f"{where}: no model iip3_dbm")
+    try:
+        record["fitted"] = fit(record["levels"])
+    except TwoToneError as error:
+        raise TwoToneError(f"{where}: {error}") from None
+    return record
 
 
 # Report
@@ -325,19 +467,44 @@ def table(header, rows):
     return lines + [rule, ""]
 
 
-def difference_text(levels, fitted, model, difference):
-    """Why the transient and the model differ, from what was computed."""
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def difference_text(corner, levels, fitted, model, difference):
+    """How the transient stands against the model at one corner."""
     if abs(difference) < 0.5:
-        text = f"At tt the two agree within 0.5 dB ({difference:+.1f} dB). "
+        text = (f"At {corner} the fitted crossing and the model agree within 0.5 dB "
+                f"({difference:+.1f} dB).")
     else:
         side = "below" if difference < 0 else "above"
-        text = f"At tt the transient reads {abs(difference):.1f} dB {side} the model. "
+        text = f"At {corner} the fitted crossing reads {abs(difference):.1f} dB {side} the model."
+    per_level = [figures["iip3_dbm"] for figures in levels]
     text += (
+        " A pure third-order response would give the same figure at every level. Here the "
+        f"per-level figure runs from {per_level[0]:.1f} dBm at the lowest level to "
+        f"{per_level[-1]:.1f} dBm at the highest."
+    )
+    if max(per_level) - min(per_level) >= 0.5:
+        text += (
+            " Terms above the third order therefore add to the products within this range, "
+            "and the fitted crossing depends on the levels chosen."
+        )
+    lowest = per_level[0] - model["iip3_dbm"]
+    side = "below" if lowest < 0 else "above"
+    text += f" The lowest level's own figure reads {abs(lowest):.1f} dB {side} the model."
+    return paragraph(text)
+
+
+def model_text(records):
+    """Why the transient and the model differ, once for every corner."""
+    text = (
         "The transient sees every nonlinearity of the circuit at once: M1, the cascode M2, "
         "the follower M3 and its current sink M4, the bias network and every junction "
         "capacitance, each at its own signal swing. "
     )
-    devices = [device for name, device in MODEL_DEVICES.items() if name in model]
+    devices = [device for name, device in MODEL_DEVICES.items()
+               if all(name in record["model"] for record in records)]
     if devices:
         text += (
             f"The model takes the third-order products of {' and '.join(devices)} from their "
@@ -350,24 +517,7 @@ def difference_text(levels, fitted, model, difference):
             "small-signal network with the transformer's feedback, and keeps the rest of "
             "the circuit linear."
         )
-    lines = paragraph(text)
-
-    per_level = [figures["iip3_dbm"] for figures in levels]
-    spread = max(per_level) - min(per_level)
-    text = (
-        "A pure third-order response would give the same figure at every level. Here the "
-        f"per-level figure runs from {per_level[0]:.1f} dBm at the lowest level to "
-        f"{per_level[-1]:.1f} dBm at the highest, and the IM3 slope reads "
-        f"{fitted['im3_slope']:.2f}."
-    )
-    if spread >= 0.5:
-        text += (
-            " Terms above the third order therefore add to the products within this range, "
-            "and the fitted crossing depends on the levels chosen."
-        )
-    lowest = per_level[0] - model["iip3_dbm"]
-    side = "below" if lowest < 0 else "above"
-    text += f" The lowest level's own figure reads {abs(lowest):.1f} dB {side} the model."
+    lines = heading("Transient and model", "-")
     lines += paragraph(text)
     lines += paragraph(
         "We have not split the transient's products by device, so which part of the circuit "
@@ -376,14 +526,54 @@ def difference_text(levels, fitted, model, difference):
     return lines
 
 
-def report(levels, fitted, model, command, started, seconds):
-    """The page, from the levels' figures, the fit and the model bench's figures."""
+def corner_section(record):
+    corner, levels, fitted, model = (record[key] for key in ("corner", "levels", "fitted", "model"))
     difference = fitted["iip3_dbm"] - model["iip3_dbm"]
+    reference = levels[0]["gain_db"]
     rows = [[f"{figures['pin_dbm']:.1f}", f"{figures['fund_dbm']:.2f}", f"{figures['im3_dbm']:.2f}",
-             f"{figures['gain_db']:.2f}", f"{figures['iip3_dbm']:.2f}", f"{figures['floor_dbm']:.1f}"]
+             f"{figures['gain_db']:.2f}", f"{figures['gain_db'] - reference:+.2f}",
+             f"{figures['iip3_dbm']:.2f}", f"{figures['floor_dbm']:.1f}"]
             for figures in levels]
-    level_list = ", ".join(f"{figures['pin_dbm']:g}" for figures in levels)
+
+    lines = heading(f"Results at {corner}", "-")
+    lines += paragraph(f"From the run of {record['started']:%Y-%m-%d %H:%M} at {corner}.")
+    lines += table(["Pin (dBm)", "fundamental (dBm)", "IM3 (dBm)", "gain (dB)",
+                    "gain change (dB)", "IIP3 (dBm)", "floor (dBm)"], rows)
+    text = (
+        f"Straight lines fitted over the {len(levels)} levels have a slope of "
+        f"{fitted['fund_slope']:.4g} for the fundamental and {fitted['im3_slope']:.4g} for "
+        f"IM3, and they cross at an input of {fitted['iip3_dbm']:.2f} dBm. "
+    )
+    notes = slope_notes(fitted)
+    if notes:
+        text += " ".join(notes) + (
+            " The fitted crossing is therefore not a third-order intercept, and the "
+            "per-level figures at the lowest levels are the better estimate of it.")
+    else:
+        text += "Both slopes lie within their expected ranges."
+    text += (f" The gain at {levels[-1]['pin_dbm']:g} dBm is "
+             f"{abs(levels[-1]['gain_db'] - reference):.2f} dB "
+             f"{'below' if levels[-1]['gain_db'] < reference else 'above'} its value at "
+             f"{levels[0]['pin_dbm']:g} dBm.")
+    lines += paragraph(text)
+
+    comparison = [
+        ["two-tone transient, fitted", f"{fitted['iip3_dbm']:.2f}"],
+        ["two-tone transient, lowest level", f"{levels[0]['iip3_dbm']:.2f}"],
+        ["model", f"{model['iip3_dbm']:.2f}"],
+    ]
+    comparison += [[f"model, {device.removeprefix('the ')} alone", f"{model[name]:.2f}"]
+                   for name, device in MODEL_DEVICES.items() if name in model]
+    comparison.append(["fitted less model", f"{difference:+.2f}"])
+    lines += table([f"IIP3 at {corner}", "dBm"], comparison)
+    lines += difference_text(corner, levels, fitted, model, difference)
+    return lines
+
+
+def report(records, config):
+    """The page, from each corner's record."""
     floor_bins = frequencies()["floor"]
+    names = [record["corner"] for record in records]
 
     lines = [
         ".. Generated by veetra/twotone.py (make two-tone); do not edit.",
@@ -393,29 +583,57 @@ def report(levels, fitted, model, command, started, seconds):
         "",
     ]
     lines += paragraph(
-        "The third-order intercept at tt is measured here on transistors. Two equal tones at "
-        f"{LOWER / 1e9:g} and {UPPER / 1e9:g} GHz drive the amplifier from the 50 ohm source, "
-        "the four cells are simulated from their extracted layouts (capacitance only), and "
-        "the output is taken at the 200 fF load. The amplifier is awake from the operating "
-        "point, with fc low. Each level takes minutes of simulation, so the run is kept out "
-        "of CI and recorded here."
+        f"The third-order intercept is measured here on transistors at {' and '.join(names)}. "
+        f"Two equal tones at {LOWER / 1e9:g} and {UPPER / 1e9:g} GHz drive the amplifier from "
+        "the 50 ohm source, the four cells are simulated from their extracted layouts "
+        "(capacitance only), and the output is taken at the 200 fF load. The amplifier is "
+        "awake from the operating point, with fc low. The follower M3 over its sink M4 sets "
+        "the intercept, and its current is least at ss_cold. Each level takes minutes of "
+        "simulation, so the run is kept out of CI and recorded here. The specification's "
+        "IIP3 row is judged on the model, whose figure at the same corner stands beside "
+        "each result."
     )
-    lines += ["Run", "---", ""]
+    summary = []
+    for record in records:
+        fitted, model, levels = record["fitted"], record["model"], record["levels"]
+        notes = slope_notes(fitted)
+        summary.append([
+            record["corner"], f"{fitted['iip3_dbm']:.2f}", f"{fitted['fund_slope']:.4g}",
+            f"{fitted['im3_slope']:.4g}", "outside" if notes else "within",
+            f"{levels[0]['iip3_dbm']:.2f}", f"{model['iip3_dbm']:.2f}",
+            f"{levels[-1]['gain_db'] - levels[0]['gain_db']:+.2f}"])
+    lines += table(["corner", "fitted IIP3 (dBm)", "fundamental slope", "IM3 slope",
+                    "slopes", "lowest level's IIP3 (dBm)", "model IIP3 (dBm)",
+                    "gain change (dB)"], summary)
     lines += paragraph(
-        f"The figures below come from one run of ``{command}`` (the recipe of "
-        f"``make two-tone``) on {started:%Y-%m-%d}, which took {seconds:.0f} s of wall time "
-        "with two levels at a time and ngspice on one thread. Each level is one run of the "
-        f"bench ``{DECK}``, added to a copy of ``signoff/lna.toml`` under the name "
-        f"{SCRATCH_NAME}:"
+        "The gain change is that of the highest level against the lowest. A slope outside its "
+        f"expected range ({FUNDAMENTAL_SLOPE[0]:g} to {FUNDAMENTAL_SLOPE[1]:g} for the "
+        f"fundamental, {IM3_SLOPE[0]:g} to {IM3_SLOPE[1]:g} for IM3) means that the levels "
+        "reach beyond the third-order region, so the fitted crossing is not an intercept there."
     )
-    lines += [
-        "::",
-        "",
-        f"    signoff sim build/two_tone/{SCRATCH_NAME}.toml {BENCH} --corner tt --at pin_dbm=LEVEL",
-        "",
-    ]
-    lines += paragraph(f"The levels were {level_list} dBm per tone.")
-    lines += ["Method", "------", ""]
+
+    lines += heading("Runs", "-")
+    lines += paragraph(
+        "Each corner's figures come from one run of the recipe of ``make two-tone`` at that "
+        "corner, with two benches at a time and ngspice on one thread. The CPU time counts "
+        "signoff and every simulation it started, the model bench included."
+    )
+    lines += table(["corner", "command", "started", "levels (dBm)", "wall (s)", "CPU (s)"],
+                   [[record["corner"], f"``{record['command']}``",
+                     f"{record['started']:%Y-%m-%d %H:%M}",
+                     ", ".join(f"{figures['pin_dbm']:g}" for figures in record["levels"]),
+                     f"{record['wall_seconds']:.0f}", f"{record['cpu_seconds']:.0f}"]
+                    for record in records])
+    lines += paragraph(
+        f"Each level is one run of the bench ``{DECK}``, added to a copy of "
+        f"``signoff/lna.toml`` under the name {SCRATCH_NAME}, and the model's figure comes "
+        "from the model bench of the same copy at the same corner:"
+    )
+    lines += ["::", ""]
+    lines += [f"    signoff {' '.join(level_command(config, 'CORNER'))}",
+              f"    signoff {' '.join(model_command(config, 'CORNER'))}", ""]
+
+    lines += heading("Method", "-")
     lines += paragraph(
         "The input level is the available power of each tone from 50 ohm, read back from "
         "the source's EMF. An output level is the power that the output amplitude would "
@@ -435,62 +653,75 @@ def report(levels, fitted, model, command, started, seconds):
         "the settling and the simulator's numerical error. The run fails where IM3 is less "
         f"than {FLOOR_MARGIN_DB:g} dB above it."
     )
-    lines += ["Results", "-------", ""]
-    lines += table(["Pin (dBm)", "fundamental (dBm)", "IM3 (dBm)", "gain (dB)", "IIP3 (dBm)",
-                    "floor (dBm)"], rows)
-    lines += paragraph(
-        f"Straight lines fitted over the {len(levels)} levels have a slope of "
-        f"{fitted['fund_slope']:.3f} for the fundamental and {fitted['im3_slope']:.3f} for "
-        f"IM3, and they cross at an input of {fitted['iip3_dbm']:.2f} dBm. The model's figure "
-        "comes from ``signoff sim signoff/lna.toml model --corner tt`` in the same run."
-    )
-    comparison = [
-        ["two-tone transient, fitted", f"{fitted['iip3_dbm']:.2f}"],
-        ["model", f"{model['iip3_dbm']:.2f}"],
-    ]
-    comparison += [[f"model, {device.removeprefix('the ')} alone", f"{model[name]:.2f}"]
-                   for name, device in MODEL_DEVICES.items() if name in model]
-    comparison.append(["transient less model", f"{difference:+.2f}"])
-    lines += table(["IIP3 at tt", "dBm"], comparison)
-    lines += difference_text(levels, fitted, model, difference)
+    for record in records:
+        lines += corner_section(record)
+    lines += model_text(records)
     return "\n".join(lines).rstrip() + "\n"
 
 
-def summary(levels, fitted):
-    lines = [f"pin {figures['pin_dbm']:.2f} dBm: fund {figures['fund_dbm']:.3f} dBm, "
-             f"im3 {figures['im3_dbm']:.3f} dBm, iip3 {figures['iip3_dbm']:.3f} dBm, "
-             f"floor {figures['floor_dbm']:.1f} dBm" for figures in levels]
-    lines.append(f"slopes {fitted['fund_slope']:.4f} (fundamental) and {fitted['im3_slope']:.4f} "
-                 f"(IM3); fitted IIP3 {fitted['iip3_dbm']:.3f} dBm")
+def summary(record):
+    corner, fitted = record["corner"], fit(record["levels"])
+    lines = [f"{corner} pin {figures['pin_dbm']:.2f} dBm: fund {figures['fund_dbm']:.3f} dBm, "
+             f"im3 {figures['im3_dbm']:.3f} dBm, gain {figures['gain_db']:.3f} dB, "
+             f"iip3 {figures['iip3_dbm']:.3f} dBm, floor {figures['floor_dbm']:.1f} dBm"
+             for figures in record["levels"]]
+    lines.append(f"{corner} slopes {fitted['fund_slope']:.4f} (fundamental) and "
+                 f"{fitted['im3_slope']:.4f} (IM3); fitted IIP3 {fitted['iip3_dbm']:.3f} dBm; "
+                 f"model IIP3 {record['model']['iip3_dbm']:.3f} dBm; "
+                 f"{record['wall_seconds']:.0f} s wall, {record['cpu_seconds']:.0f} s CPU")
+    lines += [f"{corner} {note}" for note in slope_notes(fitted)]
     return "\n".join(lines) + "\n"
 
 
-def run(levels, workers, command, out=None):
+def report_corners(corners):
+    return list(dict.fromkeys([*CORNERS, *corners]))
+
+
+def corner_levels(corners, levels):
+    """Levels of each corner; --levels applies to every corner named."""
+    known = known_corners()
+    unknown = [corner for corner in corners if corner not in known]
+    if unknown:
+        raise TwoToneError(f"no corner {', '.join(unknown)} in {shown(CONFIG)} "
+                           f"(it has {', '.join(known)})")
+    if len(set(corners)) != len(corners):
+        raise TwoToneError(f"a corner is named twice: {' '.join(corners)}")
+    result = {}
+    for corner in corners:
+        chosen = levels or LEVELS_DBM.get(corner)
+        if not chosen:
+            raise TwoToneError(f"no levels are set for {corner}; give --levels")
+        result[corner] = sorted(chosen)
+    return result
+
+
+def run(corners, levels, workers, command, out=None):
     out = out or sys.stdout
-    started = datetime.datetime.now()
-    clock = time.monotonic()
+    plan = corner_levels(corners, levels)
     config = scratch_config()
-    results = run_levels(config, sorted(levels), workers)
-    fitted = fit(results)
-    out.write(summary(results, fitted))
-    out.flush()
-    model = model_figures()
-    seconds = time.monotonic() - clock
-    REPORT.write_text(report(results, fitted, model, command, started, seconds))
-    out.write(f"model IIP3 {model['iip3_dbm']:.3f} dBm; {shown(REPORT)} written after "
-              f"{seconds:.0f} s\n")
+    for corner, chosen in plan.items():
+        record = run_corner(config, corner, chosen, workers, command)
+        out.write(summary(record))
+        out.flush()
+    records = [read_record(corner) for corner in report_corners(corners)]
+    REPORT.write_text(report(records, config))
+    out.write(f"{shown(REPORT)} written with {', '.join(record['corner'] for record in records)}\n")
 
 
 # Command line
 
 def parser():
     result = Parser(prog="veetra.twotone",
-                    description="Every level at tt, the fit and doc/linearity.rst; "
+                    description="Every level at each corner, the fit and doc/linearity.rst; "
                                 "or, as a bench's post, the figures of one level.")
-    result.add_argument("--levels", type=argument_value, nargs="+", default=LEVELS_DBM,
-                        metavar="DBM", help="available power of each tone")
+    result.add_argument("--corners", nargs="+", default=list(CORNERS), metavar="CORNER",
+                        help="corners to run (default tt ss_cold); the page holds these and "
+                             "the default ones, from their records")
+    result.add_argument("--levels", type=argument_value, nargs="+", metavar="DBM",
+                        help="available power of each tone, at every corner named "
+                             "(default: each corner's own levels)")
     result.add_argument("--workers", type=int, choices=(1, 2), default=WORKERS,
-                        help="levels run at once")
+                        help="benches run at once")
     modes = result.add_subparsers(dest="mode", metavar="measure")
 
     measure = modes.add_parser("measure", help="figures of one level from its record")
@@ -513,7 +744,8 @@ def main(argv=None):
             for name, number in result.items():
                 sys.stdout.write(f"{name} = {number:.6g}\n")
         else:
-            run(args.levels, args.workers, " ".join(["python3 -m veetra.twotone", *argv]))
+            run(args.corners, args.levels, args.workers,
+                " ".join(["python3 -m veetra.twotone", *argv]))
     except (MeasureError, TwoToneError, OSError) as error:
         sys.stdout.flush()
         command_line.exit(1, f"{command_line.prog}: error: {error}\n")
