@@ -278,3 +278,101 @@ own operating point. The figures in the last column come from
        current that the 0.1 mA bias budget does not have (0.088 mA at ff_hot).
      - own printed row iip3_mismatch (20 seeds at ss_cold): -15.4 dBm worst,
        one seed of 20 below -15 dBm.
+
+Review of the margins
+---------------------
+
+The drawn core met every binding row, and a third review read its netlists
+and layout scripts and re-ran benches in a scratch copy to see what the
+sign-off could not see. Its findings and what became of them are below. The
+figures in the last column come from ``signoff run signoff/lna.toml`` with the
+four cells extracted (capacitance only) and their resistance estimates
+inserted, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The extraction and the kit's models carry no gate, contact or route
+       resistance. With 13.5 ohm in M1's gate and 24.4 ohm in M2's the noise
+       figure at ss_hot read 5.27 dB; with every estimate of the old layout it
+       read 7.47 dB (Rg's contact heads, M2's gate route, M1's li-only body
+       ties, the metal1 gate bars and the src bar).
+     - high
+     - Each cell's script writes its estimates beside its devices, at the
+       kit's high-R corner, and every configuration simulates the extracted
+       netlists with them inserted (``veetra.resistance``). The stage was
+       redrawn for low resistance (see the design failures), Rg went, M1, M2
+       and M3 went to 2.5 um fingers, and the routes to the windings are
+       estimated as 20 um of metal5. The model carries the same resistors.
+     - row nf at every corner: 4.99 dB at ss_hot, 0.01 dB inside 5 dB; row
+       model_nf_agreement 0.011 dB; our own row nf_margin (4.5 dB) missed,
+       pending with three attempts; ``make crossings``.
+   * - 24
+     - vcas was vdda. At ff_hot the replica's cascode M2r sat in triode, M1
+       carried 67 times M1r's current against 60, and the stage ran 2.34 to
+       2.79 mA over the corners from a fixed reference, 0.007 mA inside its
+       budget at ff_hot and 10 of 20 seeds over it.
+     - medium
+     - M2r is diode-connected on the replica's node x and gives vcas through
+       Rcas, so M2, M2r and M9c (all LVT) share one gate voltage and d1 tracks
+       d1r. The replica fingers are M1's own width, each over its own resistor
+       unit. The reference is 45 uA. The spread left over the corners is the
+       bench source's droop at ss_cold (about 5 %) and M1's short channel at
+       ff_hot, where M2's drain at vdda puts d1 65 mV above d1r.
+     - rows stage_current and buffer_current at every corner (2.47 to 2.75 mA,
+       0.90 to 1.06 mA); the datasheet prints their largest over least corner
+       (1.11 and 1.17); printed rows stage_current_mismatch and
+       buffer_current_mismatch at ff_hot (5 and 9 of 20 seeds over budget).
+   * - 25
+     - The wake row ran at count = 8 only. At ss_cold count 0, 1 and 2 woke
+       in 2.41, 1.95 and 1.62 us against 1.5 us.
+     - medium
+     - lna_seq holds fc for at least eight cycles (250 ns) at any count, and
+       the wake bench straps count to 0, the least allowed setting.
+     - row wake at every corner: 0.50 us at ss_cold; row sequencer_bench
+       (the testbench expects the floor at every count); planted fault
+       ``tests/faults/sequencer_count.patch``.
+   * - 26
+     - The follower clipped early at ss_cold: the two-tone's IM3 slope was
+       3.36 and its fitted crossing -16.2 dBm, with the buffer at 0.81 mA.
+     - medium
+     - The bias repair gives the buffer 0.90 mA at ss_cold, M3's gate
+       resistance fell from 30 to 11 ohm with 2.5 um fingers, and a
+       compression bench prints the 1 dB point. ``make two-tone`` runs tt and
+       ss_cold.
+     - row iip3 (-12.9 dBm at ss_cold); printed row p1db (-21.0 dBm at
+       ss_cold); printed row iip3_mismatch (-15.01 dBm, one of 20 seeds just
+       under); ``doc/linearity.rst``.
+   * - 27
+     - In power-down out rises to about 1.7 V at ff_hot, because M3's gate is
+       the tank, which the primary ties to vdda, and the mixer's input steps
+       by about a volt at each wake.
+     - low
+     - None in the circuit. AC coupling M3's gate with a bias line that
+       power-down grounds would add a coupling capacitor on the tank and cost
+       gain; the mixer behind the amplifier will take its input AC-coupled.
+       The datasheet gives out's level in power-down at every corner.
+     - supply bench (out_pd_v, 1.08 V at ss_cold to 1.70 V at ff_hot); the
+       datasheet's pin section.
+   * - 28
+     - The datasheet put the crossings, the plots and the layout after the
+       noise and gain budgets, which the specification asks it to close with.
+     - low
+     - The budgets are the last sections, remade from the repaired design.
+     - ``tests/test_datasheet.py`` holds the order; ``make datasheet``.
+   * - 29
+     - The lna_stage cell's own row (M1's gm at least 41 mS) was met only
+       because its bench ran M1 with a higher drain voltage than its bias
+       finger. With vcas from a replica diode M1 reads 35.6 mS at ff_hot.
+     - low
+     - None. At 2.7 mA and 85 C M1 has 36 to 38 mS at any drain voltage
+       (a scratch DC sweep), and 41 mS would need more than the 2.8 mA
+       budget. The row stays in ``signoff/pending`` with its figure.
+     - ``signoff run signoff/lna_stage.toml`` (row stage_gm).

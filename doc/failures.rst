@@ -273,3 +273,81 @@ scratch copy, brought ff_hot to 2.82 mA but left the reference 0.137 V at
 ss_cold, against the 0.15 V we hold. The reference is now 41 uA, which gives
 2.79 mA at ff_hot. The noise figure at ss_hot rose from 4.50 to 4.59 dB, inside
 the specification's 5 dB but 0.09 dB outside our own 0.5 dB margin.
+
+Noise figure 7.5 dB at ss_hot once the resistance was counted
+-------------------------------------------------------------
+
+The capacitance-only extraction carried no gate, contact or route resistance,
+and the figure of 4.59 dB at ss_hot rested on that. With the drawn stage's
+resistance written as estimates beside its devices, the noise bench read
+7.47 dB at ss_hot (estimates at the kit's high-R corner, ``signoff sim`` in a
+scratch copy of ``signoff/lna.toml``). The estimates took a third of the
+output noise: Rg's two contact heads (about 15 ohm each), M2's gate and its
+1 um metal2 route to Ccas (49 ohm), M1's body ties on the li-only ring sides
+of the inner rows (15 ohm), M1's gate bars on metal1 and the riser beside Rg,
+and the 2 um src bar on metal2. Magic's own resistance extraction, run once as
+a check, read 26 ohm from Rg's inner end to M1's gates and 7.3 dB in all.
+
+The stage was redrawn: M1's gate on metal2 bars over every pad row, fed from a
+2 um riser at the vg line, every ring line strapped on metal1 to the vssa
+spine, the spine stacked to a metal5 return, src on one metal3 sheet over the
+stack with via2 along every strap, M2's gate bars under a metal3 sheet, and
+Ccas beside the tank with its plates returned on metal5. Rg went; the fingers'
+own resistance damps the source node. M1 and M2 went to 2.5 um fingers and
+the follower M3 in lna_buffer likewise. The estimates now take 12 % of the
+output noise at ss_hot.
+
+Replica and M1 in different width bins
+--------------------------------------
+
+The first replica drawn for 2.5 um fingers sat beside an M1 of 5 um fingers.
+The kit's nfet_01v8 is binned by finger width, and at equal gate and drain
+voltages 600 um of 5 um fingers against 5 um of 2.5 um fingers gave current
+ratios of 132 at tt, 139 at ss_cold, 118 at ss_hot, 258 at ff_cold and 152 at
+ff_hot, against 120 (a scratch DC sweep at each corner). M1 and its replica
+now share one finger width, and M9 is drawn as the replica is.
+
+M9 high at ff_hot with its cascode at M2's width
+------------------------------------------------
+
+With M9c drawn as one 2.5 um finger, like M2r but at half its current, d9 sat
+60 mV above d1r at ff_hot and M9 carried 22.35 uA against 20.5 uA. M1's short
+channel makes its current follow its drain voltage. M9c is back to 1.25 um,
+half of M2r at half its current, so d9 and d1r sit at one current density.
+
+Buffer over its budget with 50 sink fingers
+-------------------------------------------
+
+Fifty fingers in M4 put the buffer at 1.115 mA at ff_hot, over the
+specification's 1.1 mA, because M4r in lna_bias copies half of the raised
+45 uA reference. M4 has 46 fingers, 1.06 mA at ff_hot.
+
+Wake-up held only at the strapped count
+---------------------------------------
+
+The wake row was only ever run with count = 8. With count 0, 1 or 2 the
+amplifier took 2.40, 2.03 and 1.67 us to wake at ss_cold (copies of the wake
+bench with other straps), over the specification's 1.5 us: the fast charge
+ended before the gate line was charged and left the rest to the RC filter.
+lna_seq now holds fc for a floor of cycles whatever the count, and the wake
+bench runs at count 0, the least allowed setting.
+
+Wake-up 0.81 us at ss_cold with the cascode gate on the replica
+---------------------------------------------------------------
+
+vcas now charges from x through Rcas, and only iref feeds x. With 3 pF on vcas
+and the six-cycle floor the wake bench read 0.81 us at ss_cold; the gate line
+had not settled when fc fell. An eight-cycle floor (250 ns) reads 0.46 us
+there, and nine cycles 0.41 us (scratch copies of the wake bench).
+
+Kit expressions refused in the extracted netlist
+------------------------------------------------
+
+The estimates were first written as expressions of the kit's rescap
+parameters (rp1, rcp1, rm1 and so on), so that each would follow the res
+corner. The sign-off reads the project's extracted netlist for its comparison
+with the schematic and needs a number for every resistor ("cannot read the
+value in 'Rm1_vg vg vg_m1 {...}'"). Each estimate is now written at the
+high-R corner, where the noise figure and the input's stability are worst,
+with the typical and low-R values in its note. The routes between the cells
+stay as expressions in the top level, which only the benches read.

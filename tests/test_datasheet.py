@@ -1,3 +1,5 @@
+import json
+import os
 import shutil
 import struct
 import subprocess
@@ -177,3 +179,114 @@ def test_narrow_sweep_fails(tmp_path):
     narrow.write_text("\n".join(lines[:1] + lines[2:]) + "\n")
     with pytest.raises(plots.PlotError, match="does not cover"):
         plots.ac_curves({"tt": narrow})
+
+
+# Rows at fewer corners
+
+P1DB = dict(figure="compression.p1db_dbm", minimum=-25, unit="dBm", stretch=True,
+            corners=["tt", "ss_cold"])
+
+
+@pytest.mark.parametrize("name, corner", [("p1db", "ss_cold"), ("p1db_falling", "tt")])
+def test_row_at_two_corners_takes_the_lower_value(name, corner):
+    summary = summary_of(name, Row(name, **P1DB), ["tt", "ss_cold"],
+                         case="datasheet_values_two_corners.csv")
+    assert (summary.worst, summary.where) == (-21.4, corner)
+    assert summary.margin == pytest.approx(3.6)
+    assert sorted(summary.cells) == ["ss_cold", "tt"]
+
+
+def test_compression_row_is_judged_at_its_own_corners():
+    config = datasheet.load_config(datasheet.CONFIG)
+    row = config.row("p1db")
+    assert row.stretch and row.unit == "dBm"
+    assert config.places(row) == ["tt", "ss_cold"]
+
+
+# The whole sheet
+
+def whole_sheet(tmp_path):
+    """A partial datasheet of the project's configuration from a run that holds only p1db."""
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_values_two_corners.csv", run / "spec" / "values.csv")
+    values = (run / "spec" / "values.csv").read_text().splitlines()
+    (run / "spec" / "values.csv").write_text("\n".join(values[:3]) + "\n")
+    report = run / "report.json"
+    report.write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {
+        "items": [], "notes": ["stretch row p1db, met: -21.4 dBm (at least -25) at ss_cold"]}}}))
+    # Older than the committed plots, which the sheet checks
+    os.utime(report, (0, 0))
+    out = tmp_path / "datasheet.rst"
+    sheet = datasheet.Datasheet(datasheet.load_config(datasheet.CONFIG), run, partial=True)
+    return sheet.write(out).splitlines()
+
+
+def headings(lines, mark):
+    return [lines[k] for k in range(len(lines) - 1)
+            if lines[k] and set(lines[k + 1]) == {mark} and len(lines[k + 1]) == len(lines[k])]
+
+
+def test_sheet_closes_with_the_budget(tmp_path):
+    lines = whole_sheet(tmp_path)
+    sections = headings(lines, "-")
+    assert sections[-2:] == ["Noise budget", "Gain budget"]
+    for earlier in ("Crossings and linearity", "Plots", "Layout", "Missing from this run"):
+        assert sections.index(earlier) < sections.index("Noise budget")
+    assert "see Missing from this run" in lines[0]
+
+
+def test_sheet_lists_the_compression_row_at_its_corners(tmp_path):
+    lines = whole_sheet(tmp_path)
+    header = next(line for line in lines if line.startswith("row ") and " tt " in line)
+    row = next(line for line in lines if line.startswith("``p1db``") and "dBm" in line)
+    columns = [header.index(corner) for corner in ("tt", "ss_cold", "ss_hot")]
+    assert row[columns[0]:].split()[0] == "-18.9"
+    assert row[columns[1]:].split()[0] == "-21.4"
+    assert row[columns[2]:columns[2] + 6].strip() == ""
+    assert "printed only, met" in row
+
+
+# Spread of a current over the corners
+
+def spread_of(values):
+    row = Row("stage_current", figure="supply.stage_ma", maximum=2.8, unit="mA")
+    return datasheet.corner_spread(datasheet.Summary(row, {}, None, "", len(values), values=values))
+
+
+def test_corner_spread_is_largest_over_least_in_either_order():
+    ratio, largest, least = spread_of({"tt": 2.6, "ff_hot": 2.75, "ss_cold": 2.5})
+    assert (ratio, largest, least) == (pytest.approx(1.1), "ff_hot", "ss_cold")
+    ratio, largest, least = spread_of({"ss_cold": 2.75, "tt": 2.6, "ff_hot": 2.5})
+    assert (ratio, largest, least) == (pytest.approx(1.1), "ss_cold", "ff_hot")
+
+
+def test_corner_spread_needs_two_positive_values():
+    with pytest.raises(DatasheetError, match="a spread needs two"):
+        spread_of({"tt": 2.6})
+    with pytest.raises(DatasheetError, match="not a current"):
+        spread_of({"tt": 2.6, "ff_hot": 0.0})
+
+
+# One .meas result of a deck's log
+
+def test_measure_read_from_its_line(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+                   "out_pd_v            =  1.391997e+00 from=  9.500000e-06 to=  1.000000e-05\n"
+                   "idd                 =  -3.3e-03 from=  5.0e-06 to=  6.0e-06\n")
+    assert datasheet.read_measure(log, "out_pd_v") == pytest.approx(1.391997)
+    assert datasheet.read_measure(log, "idd") == pytest.approx(-3.3e-3)
+
+
+def test_measure_missing_twice_or_garbled_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("out_pd_v = 1.39 from= 0 to= 1\nout_pd_v = 1.40 from= 0 to= 1\nidd = failed\n")
+    with pytest.raises(DatasheetError, match="2 results for out_pd_v"):
+        datasheet.read_measure(log, "out_pd_v")
+    with pytest.raises(DatasheetError, match="0 results for ipd"):
+        datasheet.read_measure(log, "ipd")
+    with pytest.raises(DatasheetError):
+        datasheet.read_measure(log, "idd")
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.read_measure(tmp_path / "absent.log", "idd")

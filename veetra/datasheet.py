@@ -7,10 +7,10 @@ import math
 import re
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from veetra.measure import NOISE_BLOCKS, MeasureError, covers, read_wrdata, scale_of
+from veetra.measure import SHARE_BLOCKS, MeasureError, covers, read_wrdata, scale_of
 from veetra.units import Parser, parse_value
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,19 +66,22 @@ MODEL_FIGURES = (
     "transistor_gain_db", "transistor_nf_db",
     "transistor_budget_input_loop_db", "transistor_budget_stage_db",
     "transistor_budget_buffer_db",
-) + tuple(f"share_{block}_pct" for block in NOISE_BLOCKS) \
-  + tuple(f"transistor_share_{block}_pct" for block in NOISE_BLOCKS)
+) + tuple(f"share_{block}_pct" for block in SHARE_BLOCKS) \
+  + tuple(f"transistor_share_{block}_pct" for block in SHARE_BLOCKS)
 
-NOISE_FIGURES = ("nf_db",) + tuple(f"share_{block}_pct" for block in NOISE_BLOCKS)
+NOISE_FIGURES = ("nf_db",) + tuple(f"share_{block}_pct" for block in SHARE_BLOCKS)
+
+# Currents whose spread over the corners the datasheet prints
+SPREAD_ROWS = ("stage_current", "buffer_current")
 
 BLOCK_NAMES = {
     "m1": "M1, input device",
     "m2": "M2, cascode",
     "rq": "Rq, tank loss",
-    "rg": "Rg, gate resistor",
     "windings": "transformer windings",
     "buffer": "output buffer",
     "rest": "everything else",
+    "estimates": "gate, contact and route resistance (estimates)",
 }
 
 GAIN_STAGES = (
@@ -342,6 +345,7 @@ class Summary:
     count: int
     margin: float = None
     status: str = ""
+    values: dict = field(default_factory=dict)
 
 
 def summarize(row, entries, places, source="values.csv"):
@@ -389,12 +393,14 @@ def summarize(row, entries, places, source="values.csv"):
     worst = pick_worst(row, ordered)
 
     cells = {}
+    values = {}
     for corner in places:
         group = [entry for _, entry in by_corner[corner]]
         local = pick_worst(row, group)
         if local is None:
             raise DatasheetError(f"{source}: row {row.name} has several values at {corner} "
                                  f"and no limit to pick the worst by")
+        values[corner] = local.value
         if row.statistic:
             cells[corner] = f"{fmt(local.value)} ({row.statistic}, {row.samples})"
         elif row.samples:
@@ -402,8 +408,23 @@ def summarize(row, entries, places, source="values.csv"):
         else:
             cells[corner] = fmt(local.value)
     if worst is None:
-        return Summary(row, cells, None, "", len(ordered))
-    return Summary(row, cells, worst.value, worst.where, len(ordered), row.margin(worst.value))
+        return Summary(row, cells, None, "", len(ordered), values=values)
+    return Summary(row, cells, worst.value, worst.where, len(ordered), row.margin(worst.value),
+                   values=values)
+
+
+def corner_spread(summary):
+    """Largest over least of a row's corner values, with the two corners."""
+    values = summary.values
+    if len(values) < 2:
+        raise DatasheetError(f"row {summary.row.name} has {len(values)} corner value, "
+                             f"a spread needs two")
+    largest = max(values, key=values.get)
+    least = min(values, key=values.get)
+    if values[least] <= 0:
+        raise DatasheetError(f"row {summary.row.name} is {values[least]:g} at {least}, "
+                             f"not a current to take a ratio of")
+    return values[largest] / values[least], largest, least
 
 
 def pick_worst(row, entries):
@@ -465,6 +486,19 @@ def read_figures(path, names):
     if missing:
         raise DatasheetError(f"{shown(path)}: no {', '.join(missing)}")
     return figures
+
+
+def read_measure(path, name):
+    """The value of one .meas result in an ngspice log, as `name = value from= ... to= ...`."""
+    if not Path(path).is_file():
+        raise DatasheetError(f"{shown(path)}: no such file")
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(?P<value>\S+)")
+    found = [(line_number, match["value"]) for line_number, line in enumerate(read_text(path).splitlines(), 1)
+             if (match := pattern.match(line))]
+    if len(found) != 1:
+        raise DatasheetError(f"{shown(path)}: {len(found)} results for {name}, expected one")
+    line_number, value = found[0]
+    return number(value, f"{shown(path)}: line {line_number}")
 
 
 class Run:
@@ -606,12 +640,13 @@ class Datasheet:
             "impedance, and the tank's circulating current cancels the input capacitance, so no "
             "gate inductor is needed. A source follower drives the output.")
         lines += wrap(
-            f"The stage is biased from a {reference_ua()} uA reference through a replica of its own stack "
+            f"The stage is biased from a {reference_ua()} uA reference through a replica of its own stack, "
+            "whose diode-connected cascode also sets the main cascode's gate, "
             "and an RC-filtered gate line. While the amplifier wakes, a fast-charge switch (fc) "
             "bypasses the filter's resistor so the gate line charges quickly. lna_seq runs "
             f"on its own digital supply (vddd) from a {CLOCK_MHZ} MHz clock. Once the wake request "
             "has passed a two-flop synchroniser, it asserts en and fc together and releases fc "
-            "count clock cycles later. A falling wake clears both and powers the amplifier down.")
+            "count clock cycles later, or eight cycles later where count is smaller. A falling wake clears both and powers the amplifier down.")
         lines += ["::", ""] + [f"    {line}".rstrip() for line in DIAGRAM.strip("\n").splitlines()] + [""]
         return lines
 
@@ -621,6 +656,19 @@ class Datasheet:
         lines += wrap(
             "en and fc are outputs of lna_seq, each through a sky130_fd_sc_hd__buf_2 on vddd, and "
             "inputs of the amplifier. With en low the amplifier is powered down.")
+        lines += wrap(
+            "In power-down every bias gate line is at ground, but the follower's gate is the tank, "
+            "which the primary winding ties to vdda. With the sink off, nothing pulls out down, and "
+            "it floats up to vdda less about a threshold, so the mixer's input steps by roughly a "
+            "volt at each wake-up. The mixer must AC-couple its input or take that step. The "
+            "supply bench reads out in power-down:")
+        try:
+            levels = [[corner, fmt(read_measure(self.run.bench_file("supply", corner, "run.log"), "out_pd_v"))]
+                      for corner in self.config.bench_corners("supply")]
+        except MissingInput as error:
+            self.lack(error)
+            return lines + wrap("The run has no output of the supply bench.")
+        lines += table(["corner", "out in power-down (V)"], levels)
         return lines
 
     def conditions(self):
@@ -665,7 +713,8 @@ class Datasheet:
             f"({self.extraction}). The worst corner is the one nearest its limit, and the margin "
             f"is its distance from the limit, negative where the row is missed. A mismatch row "
             f"gives the worst of its samples at each corner, with their count in parentheses. "
-            f"Stretch rows are printed only and gate nothing.")
+            f"A row judged at fewer corners is blank at the others. Stretch rows are printed "
+            f"only and gate nothing.")
         corners = self.config.corner_names()
         rows = []
         for row in self.config.rows:
@@ -680,6 +729,15 @@ class Datasheet:
                           fmt(summary.margin), summary.status])
         lines += table(["row", "unit"] + corners + ["worst", "at", "limit", "margin", "status"],
                        rows)
+        spreads = []
+        for name in SPREAD_ROWS:
+            if name in self.summaries:
+                ratio, largest, least = corner_spread(self.summaries[name])
+                spreads.append([f"``{name}``", f"{ratio:.3f}", largest, least])
+        if spreads:
+            lines += wrap("The replica bias holds the block currents over the corners. Their "
+                          "largest over least corner value:")
+            lines += table(["row", "largest over least", "largest at", "least at"], spreads)
         lines += wrap("What each row measures:")
         lines += table(["row", "figure", "measured"],
                        [[f"``{row.name}``", f"``{row.figure}``", escape(row.about) or same_as(row, self.config)]
@@ -754,7 +812,7 @@ class Datasheet:
             header += [f"{corner}, transistors (%)", f"{corner}, model (%)"]
             columns.append((noise, model))
         rows = []
-        for block in NOISE_BLOCKS:
+        for block in SHARE_BLOCKS:
             row = [BLOCK_NAMES[block]]
             for noise, model in columns:
                 row += [share(noise, f"share_{block}_pct"), share(model, f"share_{block}_pct")]
@@ -814,9 +872,9 @@ class Datasheet:
                            crossings["misses"])
         if LINEARITY.is_file():
             lines += wrap(
-                "The two-tone transient at tt on the extracted cells, and its comparison with the "
-                "model's IIP3, are on the Linearity page (`linearity.rst <linearity.rst>`_), "
-                "made by ``make two-tone`` outside CI.")
+                "The two-tone transient at tt and ss_cold on the extracted cells, and its "
+                "comparison with the model's IIP3 at each of them, are on the Linearity page "
+                "(`linearity.rst <linearity.rst>`_), made by ``make two-tone`` outside CI.")
         else:
             self.lack(MissingInput(f"{shown(LINEARITY)}: no such file; run make two-tone"))
             lines += wrap("The Linearity page of the two-tone run is not written yet.")
@@ -857,22 +915,26 @@ class Datasheet:
             lines += [f".. figure:: layout/{cell}.png", "", f"   {cell}", ""]
         return lines
 
+    # The specification has the datasheet close with the noise and gain budget
+    SECTIONS = ("design", "pins", "conditions", "characteristics", "model", "sequencer",
+                "elsewhere", "plots", "layout", "noise_budget", "gain_budget")
+    BUDGET = ("noise_budget", "gain_budget")
+
     def write(self, out):
-        body = []
-        for section in (self.design, self.pins, self.conditions, self.characteristics,
-                        self.model, self.sequencer, self.noise_budget, self.gain_budget,
-                        self.elsewhere, self.plots, self.layout):
-            body += section()
+        parts = {name: getattr(self, name)() for name in self.SECTIONS}
         if self.missing and not self.partial:
             raise DatasheetError("inputs missing from the run:\n  " + "\n  ".join(self.missing))
+        body = [line for name in self.SECTIONS if name not in self.BUDGET for line in parts[name]]
         if self.missing:
             body += heading("Missing from this run", "-")
             body += wrap("This datasheet was written from an incomplete run, without these inputs:")
             body += [f"- {item}" for item in self.missing] + [""]
+        body += [line for name in self.BUDGET for line in parts[name]]
         first = (f".. Generated by veetra/datasheet.py (make datasheet) from "
                  f"{shown(self.report.path)}, verdict {self.report.verdict}, dated "
                  f"{self.report.written:%Y-%m-%d %H:%M}"
-                 + ("; partial, see the end" if self.missing else "") + "; do not edit.")
+                 + ("; partial, see Missing from this run" if self.missing else "")
+                 + "; do not edit.")
         text = "\n".join([first, ""] + body).rstrip() + "\n"
         out = Path(out)
         temporary = out.with_name(f".{out.name}.tmp")
@@ -935,20 +997,21 @@ DIAGRAM = """
         Lp          Rq  Ct   │                         lna_buffer
         └── tank ───┴───┴────┼──── M3 ── out ── 200 fF (mixer)
               │              │           │
-     vcas ── M2                          M4 (vbs, 1.0 mA)
+     vcas ── M2 (LVT)                    M4 (vbs, 1.0 mA)
               │
- rfin ── Cc ── vg ── Rg ── M1 ── src ── Ls ── vssa   Lp, Ls coupled, k = 0.25 (lna_xfmr)
+ rfin ── Cc ── vg ── M1 ── src ── Ls ── vssa   Lp, Ls coupled, k = 0.25 (lna_xfmr)
                │    Cex (vg to src)
                R_f ══ fast-charge switch (fc)      lna_fastcharge
                │
- iref ── switch (en) ── replica M2r/M1r, follower ── vb, vbs      lna_bias
+ iref ── switch (en) ── x: replica M2r/M1r, follower ── vb, vbs; Rcas ── vcas   lna_bias
 
  lna_seq (vddd, clk 32 MHz, wake, count[3:0]) ── en, fc ── sky130_fd_sc_hd buffers ── cells
 """
 
 PINS = [
     ["rfin", "amplifier", "input", f"RF input from a {SOURCE_OHM} ohm source, AC-coupled on chip"],
-    ["out", "amplifier", "output", f"source follower output into the mixer's {LOAD_FF} fF input"],
+    ["out", "amplifier", "output", f"source follower output into the mixer's {LOAD_FF} fF input; "
+     "in power-down it floats up toward vdda less a threshold (see below)"],
     ["en", "amplifier", "input", "enable, high while active"],
     ["fc", "amplifier", "input", "fast charge, high while the bias gate line charges"],
     ["iref", "amplifier", "input", f"{reference_ua()} uA reference current from a source on vdda"],
@@ -958,7 +1021,7 @@ PINS = [
     ["rst_n", "sequencer", "input", "asynchronous reset, active low"],
     ["wake", "sequencer", "input", "wake request, asynchronous, through a two-flop synchroniser"],
     ["count[3:0]", "sequencer", "input",
-     "fast-charge length in clock cycles, sampled at the wake edge (0 gives no pulse)"],
+     "fast-charge length in clock cycles, sampled at the wake edge; any value under 8 gives 8"],
     ["vddd", "sequencer", "supply", "digital supply of lna_seq and its en and fc buffers"],
 ]
 

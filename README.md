@@ -6,8 +6,9 @@ drain tank, and a transformer feeds the drain current back into M1's source in
 the inverting connection. That one magnetic part sets the gain, the real part
 of the input impedance and, through the tank's circulating current, the
 reactance a gate coil would otherwise cancel. A source follower drives the
-mixer's 200 fF input. The stage is biased from a 41 uA reference through a
-replica of its own stack and an RC-filtered gate line, which a fast-charge
+mixer's 200 fF input. The stage is biased from a 45 uA reference through a
+replica of its own stack, whose diode-connected cascode also gives the main
+cascode its gate voltage, and an RC-filtered gate line, which a fast-charge
 switch bypasses while the amplifier wakes. A small sequencer on its own digital
 supply times that switch from a 32 MHz clock, so the radio can sniff for
 packets at a low duty cycle.
@@ -17,13 +18,13 @@ packets at a low duty cycle.
         Lp          Rq  Ct   │                         lna_buffer
         └── tank ───┴───┴────┼──── M3 ── out ── 200 fF (mixer)
               │              │           │
-     vcas ── M2                          M4 (vbs, 0.9 mA)
+     vcas ── M2 (LVT)                    M4 (vbs, 1.0 mA)
               │
- rfin ── Cc ── vg ── Rg ── M1 ── src ── Ls ── vssa   Lp, Ls coupled, k = 0.25 (lna_xfmr)
+ rfin ── Cc ── vg ── M1 ── src ── Ls ── vssa   Lp, Ls coupled, k = 0.25 (lna_xfmr)
                │    Cex (vg to src)
                R_f ══ fast-charge switch (fc)      lna_fastcharge
                │
- iref ── switch (en) ── replica M2r/M1r, follower ── vb, vbs      lna_bias
+ iref ── switch (en) ── x: replica M2r/M1r, follower ── vb, vbs; Rcas ── vcas   lna_bias
 
  lna_seq (vddd, clk 32 MHz, wake, count[3:0]) ── en, fc ── sky130_fd_sc_hd buffers ── cells
 ```
@@ -31,72 +32,108 @@ packets at a low duty cycle.
 ## Results
 
 Every figure below comes from one `signoff run signoff/lna.toml`, with the four
-cells simulated from their extracted layouts (capacitance only) and the kit's
-own layout for the two sky130_fd_sc_hd buffers that drive en and fc. The
-corners are the locked five: tt (1.8 V, 25 C), ss_cold and ss_hot (1.62 V, -40
-and 85 C, high R and C), ff_cold and ff_hot (1.98 V, -40 and 85 C, low R and
-C). The margin is the distance from the worst corner to the limit. `make
-benches` records each bench's wall time at tt in `build/bench_seconds.txt`.
+cells simulated from their extracted layouts (capacitance only) with the gate,
+contact and route resistance that the extraction leaves out inserted as
+estimates (see below), and the kit's own layout for the two sky130_fd_sc_hd
+buffers that drive en and fc. The corners are the locked five: tt (1.8 V,
+25 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high R and C), ff_cold and
+ff_hot (1.98 V, -40 and 85 C, low R and C). The margin is the distance from the
+worst corner to the limit. `make benches` records each bench's wall time at tt
+in `build/bench_seconds.txt`.
 
-| figure | tt | worst corner, extracted | margin | limit | bench |
+| figure | tt | worst corner | margin | limit | bench |
 |---|---|---|---|---|---|
-| gain from the available voltage, 2.44 GHz | 19.0 dB | 18.0 dB (ff_hot) | 6.0 dB | at least 12 dB | ac |
-| worst S11, 2.40 to 2.48 GHz | -14.4 dB | -10.9 dB (ff_hot) | 3.9 dB | at most -7 dB | ac |
-| the same under 20 mismatch seeds, ss_cold and ff_hot | | -10.2 dB (ff_hot) | 1.2 dB to our -9 dB | at most -7 dB | ac |
-| least Re Z_in, 0.5 to 6 GHz | 4.0 ohm | 3.1 ohm (ss_cold) | | above 0, printed | ac |
-| frequency of peak gain | 2.61 GHz | 2.54 to 2.64 GHz | | printed | ac |
-| noise figure, 2.44 GHz | 3.51 dB | 4.59 dB (ss_hot) | 0.41 dB | at most 5 dB, stretch 3.5 dB | noise |
-| least Rollett K, 0.1 to 10 GHz | 1.72 | 1.33 (ss_cold) | 0.33 | at least 1 | stability |
-| largest abs(delta), 0.1 to 10 GHz | 0.60 | 0.69 (ff_cold) | 0.31 | at most 1 | stability |
-| analog supply current | 3.45 mA | | 4.55 mA | at most 8 mA at tt | supply |
-| power-down current | 0.003 uA | 0.068 uA (ff_hot) | 0.93 uA | at most 1 uA | supply |
-| stage current | 2.48 mA | 2.79 mA (ff_hot) | 0.007 mA | budget 2.8 mA | supply |
-| buffer current | 0.89 mA | 1.03 mA (ff_hot) | 0.07 mA | budget 1.1 mA | supply |
-| bias current, with the reference | 0.082 mA | 0.088 mA (ff_hot) | 0.012 mA | budget 0.1 mA | supply |
-| vdda less the iref pin, 41 uA | 0.58 V | 0.23 V (ss_cold) | 0.08 V | at least 0.15 V | supply |
-| wake-up from the wake edge | 0.24 us | 0.33 us (ff_hot) | 1.17 us | at most 1.5 us, stretch 0.5 us | wake |
-| gain after wake-up, transient | 19.2 dB | 18.2 dB (ff_hot) | 6.2 dB | at least 12 dB | wake |
-| bias loop phase margin, fc low and high | 93 deg | 91 deg (ss_hot) | 46 deg | at least 45 deg | loop |
-| IIP3 from the model | -9.8 dBm | -13.1 dBm (ss_cold) | 1.9 dB | at least -15 dBm | model |
-| the same under 20 mismatch seeds, ss_cold | | -15.4 dBm (one of 20 seeds below -15) | -0.4 dB | printed | model |
-| model NF less transistor NF | 0.014 dB | 0.019 dB (ss_hot) | 0.48 dB | at most 0.5 dB | model |
-| model gain less ac gain | -0.07 dB | -0.10 dB (ss_hot) | | printed | model |
+| gain from the available voltage, 2.44 GHz | 19.2 dB | 17.6 dB (ff_hot) | 5.6 dB | at least 12 dB | ac |
+| worst S11, 2.40 to 2.48 GHz | -14.4 dB | -10.3 dB (ff_hot) | 3.3 dB | at most -7 dB | ac |
+| the same under 20 mismatch seeds, ss_cold and ff_hot | | -9.8 dB (ff_hot) | 0.8 dB to our -9 dB | at most -7 dB | ac |
+| noise figure, 2.44 GHz | 3.89 dB | 4.99 dB (ss_hot) | 0.01 dB | at most 5 dB, stretch 3.5 dB | noise |
+| least Rollett K, 0.1 to 10 GHz | 2.67 | 2.12 (ss_cold) | 1.12 | at least 1 | stability |
+| largest abs(delta), 0.1 to 10 GHz | 0.45 | 0.52 (ff_cold) | 0.48 | at most 1 | stability |
+| analog supply current | 3.69 mA | | 4.31 mA | at most 8 mA at tt | supply |
+| power-down current | 0.007 uA | 0.077 uA (ff_hot) | 0.92 uA | at most 1 uA | supply |
+| stage current | 2.61 mA | 2.75 mA (ff_hot), least 2.47 mA (ss_cold) | 0.05 mA | budget 2.8 mA | supply |
+| the same under 20 seeds at ff_hot, printed | | 2.89 mA (5 of 20 seeds over) | -0.09 mA | budget 2.8 mA | supply |
+| buffer current | 0.99 mA | 1.06 mA (ff_hot), least 0.90 mA (ss_cold) | 0.04 mA | budget 1.1 mA | supply |
+| the same under 20 seeds at ff_hot, printed | | 1.27 mA (9 of 20 seeds over) | -0.17 mA | budget 1.1 mA | supply |
+| bias current, with the reference | 0.091 mA | 0.095 mA (ff_hot) | 0.005 mA | budget 0.1 mA | supply |
+| vdda less the iref pin, 45 uA | 0.53 V | 0.20 V (ss_cold) | 0.05 V | at least 0.15 V | supply |
+| wake-up from the wake edge, count = 0 | 0.34 us | 0.50 us (ss_cold) | 1.00 us | at most 1.5 us, stretch 0.5 us | wake |
+| gain after wake-up, transient | 19.3 dB | 17.7 dB (ff_hot) | 5.7 dB | at least 12 dB | wake |
+| bias loop phase margin, fc low and high | 108 deg | 108 deg (ss_hot) | 63 deg | at least 45 deg | loop |
+| IIP3 from the model | -9.6 dBm | -12.9 dBm (ss_cold) | 2.1 dB | at least -15 dBm | model |
+| the same under 20 mismatch seeds, ss_cold | | -15.01 dBm (one of 20 seeds below -15) | -0.01 dB | printed | model |
+| model NF less transistor NF | 0.010 dB | 0.011 dB (ss_hot) | 0.49 dB | at most 0.5 dB | model |
+| input 1 dB compression point, printed | -18.5 dBm | -21.0 dBm (ss_cold) | 4.0 dB | at least -25 dBm | compression |
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | sequencer |
-| setup and hold slack, slow corner, 5 % derate | 4.16 ns, 0.66 ns | | | at least 0 | flow |
-| setup and hold slack, fast corner, 5 % derate | 4.75 ns, 0.16 ns | | | at least 0 | flow |
+| setup and hold slack, slow corner, 5 % derate | 4.18 ns, 0.65 ns | | | at least 0 | flow |
+| setup and hold slack, fast corner, 5 % derate | 4.76 ns, 0.13 ns | | | at least 0 | flow |
 | route violations | 0 | | | 0 | flow |
 
-The locked mismatch rows (20 fixed seeds at tt) read gain of 18.4 dB or more
-and S11 of -13.1 dB or better. Under the same seeds the stage current spreads
-by 4.8 % (sigma over mean) and the buffer current by 12.2 %. The reference
-current's area budget sets the replica's size, and with it the stage's spread.
-The buffer's spread moves the intercept by about 1 dB (sigma) at ss_cold,
-where one of 20 seeds reads -15.4 dBm. M9, a single 5 um finger, is the
-smallest device in its mirror chain and the likely cause. That row is our own and printed only; the specification's row holds
-the nominal corners.
+Every binding row of the specification is met at the five corners, with the
+noise figure 0.01 dB inside its 5 dB at ss_hot. The locked mismatch rows (20
+fixed seeds at tt) read gain of 18.7 dB or more and S11 of -13.5 dB or better.
+The datasheet (`doc/datasheet.rst`) gives every row at every corner, the
+spread of the block currents over the corners (largest over least, 1.11 for
+the stage and 1.17 for the buffer), out's level in power-down, the model's
+figures and the noise and gain budgets.
 
-One of our own targets is missed and listed in `signoff/pending`. The noise
-figure at ss_hot is 4.59 dB, inside the specification's 5 dB but 0.09 dB short
-of the 0.5 dB margin we hold it to, since the extraction leaves out the gate
-fingers' poly resistance. A 43 uA reference met that margin (4.50 dB) but put
-the stage at 2.91 mA at ff_hot, over the specification's 2.8 mA budget, so the
-reference is 41 uA. The three attempts at the margin are in `doc/attempts/`.
+Our own targets that are missed are listed in `signoff/pending`. The noise
+figure is 0.49 dB short of the 0.5 dB margin we hold it to; three attempts at
+it, made with the resistance counted, are in `doc/attempts/`. Under mismatch
+the stage and buffer currents spread by 4.9 % and 11.7 % (sigma over mean, 20
+seeds at tt), so at ff_hot some seeds pass their budgets. The buffer's spread
+moves the intercept too, and one of 20 seeds at ss_cold reads 0.01 dB under
+-15 dBm. The reference and M1r set the stage's spread; M9, one M1 finger, and
+M4r add the rest of the buffer's.
 
-The gain peaks above the band, at 2.54 to 2.64 GHz, and falls by about 1 dB
-across 2.40 to 2.48 GHz. The input match and the tank are tied through the
-transformer, and centring S11 between ss_cold and ff_hot on the extracted cells
-put the tank there. The wake bench co-simulates the sequencer in Icarus with
-count = 8, so its figure includes the synchroniser's 81 ns. The two-tone
-transient at tt and its comparison with the model are in `doc/linearity.rst`,
-and `doc/datasheet.rst` gives every row at every corner with the noise and gain
-budgets.
+The bias holds the currents to 11 % (stage) and 17 % (buffer) over the corners
+from a fixed 45 uA. About 5 % of each is the bench's reference source, a pfet
+mirror that has 0.20 V at ss_cold and there delivers 43 uA; the rest is M1's
+short channel, whose current follows its drain voltage: M2's drain sits at
+vdda and M2r's at the replica's node, so at ff_hot d1 sits 65 mV above d1r.
+
+The wake bench co-simulates the sequencer in Icarus with count = 0, the least
+allowed setting, which gives the sequencer's eight-cycle floor, so its figure
+includes the synchroniser's 81 ns and 250 ns of fast charge. The two-tone
+transients at tt and ss_cold and their comparison with the model are in
+`doc/linearity.rst`.
+
+## Gate, contact and route resistance
+
+Magic extracts the cells for capacitance only, and the kit's MOS models carry
+no gate resistance, so each cell's script also writes `build/layout/CELL.res`:
+one row for each gate, contact or route resistance that the extraction leaves
+out, worked from the script's own geometry with the kit's sheet and contact
+figures (`layout/resistance.tcl`). A row is written at the kit's high-R corner,
+where the noise figure and the input's stability are worst, and its note gives
+the arithmetic and the typical and low-R values. `make build` extracts each
+cell with `signoff extract` and inserts the rows with `veetra.resistance` into
+`build/estimated/CELL.spice`, which every configuration simulates as the
+cell's extracted netlist. Each row moves the devices' terminals on one net to
+a node of their own behind an ideal resistor with its material's tc1. For
+example, `m1 vg vg 2.90` puts M1's 240 gates 2.90 ohm behind vg. The routes
+between the cells and to the transformer's windings are estimated in
+`spice/lna.spice` beside their wire capacitors, as 100 um of metal5, 20 um wide.
+
+| cell | row | high R | typical |
+|---|---|---|---|
+| lna_stage | M1's gate: 240 fingers of 2.5 um fed at one end, bars, riser | 2.90 ohm | 2.31 ohm |
+| lna_stage | M1's source: stripes, the metal3 sheet, the pad's vias | 0.59 ohm | 0.35 ohm |
+| lna_stage | M1's body: nine ring lines to the spine and metal5 | 3.12 ohm | 2.36 ohm |
+| lna_stage | M2's gate: 60 fingers of 2.5 um and the route to Ccas | 11.1 ohm | 9.04 ohm |
+| lna_buffer | M3's gate: 64 fingers of 2.5 um and the tank bars | 11.0 ohm | 9.02 ohm |
+
+At ss_hot the estimates take 12 % of the output noise. Magic's own resistance
+extraction (`parasitics = "rc"` in a scratch configuration) was used as a check
+of the arithmetic: it gives 11.4 ohm for M3's gate against the row's 11.0, once
+its half-channel lumping of the poly is allowed for.
 
 ## Reference current and supplies
 
 | item | value |
 |---|---|
-| iref | 41 uA into the iref pin from a source on vdda |
-| iref compliance | the source must work with its output 0.23 V below vdda at ss_cold (1.62 V, -40 C); the row iref_headroom holds at least 0.15 V |
+| iref | 45 uA into the iref pin from a source on vdda |
+| iref compliance | the source must deliver it with its output 0.20 V below vdda at ss_cold (1.62 V, -40 C); the row iref_headroom holds at least 0.15 V |
 | vdda | 1.62 to 1.98 V |
 | vddd (sequencer and its output buffers) | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
@@ -108,17 +145,23 @@ the kit's devices with Magic's own sky130 generators and draws the wiring and
 the matching by hand. `make layout` writes `build/layout/CELL.mag` and
 `CELL.gds`, and each cell has its own configuration, `signoff/CELL.toml`, whose
 run checks DRC in Magic and KLayout, LVS, and one row of that block alone on
-its extracted netlist at tt, ss_cold and ff_hot. The amplifier's configuration
-simulates all four cells from their extracted netlists (capacitance only), and
-the routes between the cells and to the transformer stay as estimated wire
+its extracted netlist, with its resistance estimates, at tt, ss_cold and
+ff_hot. The amplifier's configuration simulates all four cells the same way,
+and the routes between the cells and to the transformer stay as estimated wire
 loads in `spice/lna.spice`.
 
-| cell | size | own row, extracted, worst of tt, ss_cold, ff_hot | what is matched |
+| cell | size | own row, worst of tt, ss_cold, ff_hot | what is matched and where the resistance goes |
 |---|---|---|---|
-| lna_stage | 212.5 x 59.9 um | M1's gm at least 41 mS: 44.4 mS (ss_cold) | M1 in four rows of 30 fingers; M2 beside it; tank, src, vdda and vssa on metal5 pads |
-| lna_bias | 67.7 x 32.4 um | vdda less iref at least 0.15 V: 0.221 V (ss_cold) | M1r and M9 as M1's 5 um unit finger in one row with dummies; their resistors side by side; M7 and M8 common-centroid in two rows; M4r as one M4 finger |
-| lna_fastcharge | 10.8 x 16.5 um | switch resistance at most 5 kohm: 4.62 kohm (ss_cold) |
-| lna_buffer | 22.1 x 15.5 um | follower gain into 200 fF at least -2.8 dB: -1.73 dB (ff_hot) | M4 as 45 fingers like M4r; out kept off vdda and vbs on metal1 (28 fF of wiring) |
+| lna_stage | 236.9 x 59.9 um | M1's gm at least 41 mS: 35.6 mS (ff_hot), missed, pending | M1 in eight rows of 30 fingers of 2.5 um, its gate on metal2 bars from a 2 um riser, every ring line strapped to the vssa spine and a metal5 return, src on one metal3 sheet; M2 (LVT) in two rows under a metal3 vcas sheet; Ccas beside the tank; tank, src, vdda and vssa on metal5 pads |
+| lna_bias | 67.7 x 36.8 um | vdda less iref at least 0.15 V: 0.191 V (ss_cold) | M1ra, M9 and M1rb as two of M1's 2.5 um fingers each, in one row with dummies, each over its own resistor unit; M7 and M8 common-centroid in two rows; M4r as one M4 finger |
+| lna_fastcharge | 10.8 x 16.5 um | switch resistance at most 5 kohm: 4.62 kohm (ss_cold) | |
+| lna_buffer | 32.9 x 10.4 um | follower gain into 200 fF at least -2.8 dB: -1.81 dB (ss_cold) | M3 as 64 fingers of 2.5 um; M4 as 46 fingers like M4r; out kept off vdda and vbs (34 fF of wiring) |
+
+The stage's own gm row was met before only because M1 then ran with its drain
+0.2 to 0.4 V higher than its bias finger; with the cascode biased from the
+replica, M1 at its 2.7 mA has 36 to 38 mS at ff_hot, and 41 mS there would
+need more current than the 2.8 mA budget allows. The row stays in
+`signoff/pending` with its figure.
 
 ![lna_stage](doc/layout/lna_stage.png)
 
@@ -149,9 +192,10 @@ The project needs these tools on the machine:
 | `bash .ci/run` | what CI runs: installs what is missing, then `make check` |
 | `make xfmr-update` | writes a fresh transformer model over `spice/lna_xfmr.spice` after a change of its arguments |
 | `make layout` | runs each cell's Magic script into `build/layout/` (part of every build) |
+| `make estimated` | extracts each drawn cell and writes `build/estimated/CELL.spice` with its resistance estimates (part of every build) |
 | `make pictures` | redraws the layout pictures in `doc/layout/` |
 | `make crossings` | runs every bench at the crossings of the ranges, outside CI, and writes `doc/crossings.rst` |
-| `make two-tone` | the two-tone transient at tt on the extracted cells, outside CI, and writes `doc/linearity.rst` |
+| `make two-tone` | the two-tone transient on the extracted cells at tt and ss_cold (or `CORNERS="tt"`), outside CI, and writes `doc/linearity.rst` from each corner's record |
 | `make sequencer` | the sequencer's self-checking testbench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow on the sequencer, with its slack at both corners and its route violations |
 | `make datasheet` | the plots in `doc/plots/` and `doc/datasheet.rst` from the last `signoff run signoff/lna.toml` (it starts no run) |
@@ -171,14 +215,14 @@ runs sharing the machine.
 | folder | contents |
 |---|---|
 | `xschem/` | the four leaf cells: lna_stage, lna_bias, lna_fastcharge, lna_buffer |
-| `layout/` | one Magic script for each cell, their shared drawing helpers and the picture script |
+| `layout/` | one Magic script for each cell, their shared drawing helpers, the resistance-estimate helpers and the picture script |
 | `crossings/` | the extra corners of the crossings run |
 | `spice/` | the hand-written top level `lna.spice` and the generated transformer model |
 | `rtl/` | the sequencer, `lna_seq.sv` |
 | `tb/` | the sequencer's self-checking testbench and its reset test |
 | `flow/` | the OpenROAD flow's configuration and constraints for the sequencer |
 | `benches/` | the ngspice decks and their shared sources |
-| `veetra/` | the transformer sizing tool, the measurement code, the model and the command benches (loop gain, model, sequencer, flow), the two-tone run, the plots and the datasheet generator |
+| `veetra/` | the transformer sizing tool, the measurement code, the resistance estimates' insertion, the model and the command benches (loop gain, model, sequencer, flow), the two-tone run, the compression measurement, the plots and the datasheet generator |
 | `tests/` | unit tests, our own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the amplifier and each drawn cell), the locked limits and the pending list |
 | `doc/` | the datasheet and its plots, the design review, the design-failure notes, the crossings, the two-tone record, the recorded attempts and the layout pictures |
@@ -200,7 +244,7 @@ it equal to a fresh build.
 
 `veetra/model.py` writes the amplifier as its small-signal circuit at one
 frequency and solves Kirchhoff's current law at every node: the 50 ohm source,
-Cc, the gate line with Cex, Rg and the bias resistor, M1 under M2, the tank, the
+Cc, the gate line with Cex and the bias resistor, M1 under M2, the tank, the
 transformer as Long's compact model, the follower M3 over its sink M4, and the
 200 fF load. Each transistor enters as y = G + jωC on its drain, gate and
 source, with its channel noise. The noise figure adds each noise current's
@@ -214,7 +258,10 @@ The model bench (`python3 -m veetra.model_bench`, the `model` bench of
 It places each block's devices alone with their nets held at the operating
 point of the whole amplifier and reads their admittances at 2.44 GHz, their
 noise currents and the swept drain currents of M1 and M3. The wiring
-capacitance comes from the extracted netlists. In the same bench a `.noise`
+capacitance comes from the extracted netlists, and every resistance estimate
+enters the model as a resistor with its thermal noise between the net it
+hangs from and the devices it moves; the routes to the windings are added to
+the windings' own resistance. In the same bench a `.noise`
 run of the whole amplifier gives the transistors' noise figure, and an ac point
 their gain, beside the model's.
 
@@ -227,16 +274,20 @@ capacitance on `out` and with the gain ahead of it.
 
 `rtl/lna_seq.sv` runs on vddd from the 32 MHz clock. A two-flop synchroniser
 takes the wake request, and its rising edge asserts en and fc together. fc
-falls after `count` clock cycles (count is sampled with the wake edge, and zero
-gives no fast charge). A falling wake clears both outputs, and a wake that
-falls and rises again during fast charge restarts the count.
+falls after `count` clock cycles, but never sooner than eight (250 ns,
+`FAST_CHARGE_FLOOR`), so every count from 0 to 8 gives the same fast charge;
+count is sampled with the wake edge. Below that the gate line is left to
+finish charging through its RC filter, and at ss_cold counts 0, 1 and 2 took
+2.40, 2.03 and 1.67 us to wake with the earlier design. A falling wake clears
+both outputs, and a wake that falls and rises again during fast charge
+restarts the count.
 
 | port | direction | function |
 |---|---|---|
 | clk | in | 32 MHz clock |
 | rst_n | in | asynchronous reset, active low |
 | wake | in | wake request, asynchronous to clk |
-| count[3:0] | in | fast-charge length in clock cycles |
+| count[3:0] | in | fast-charge length in clock cycles, at least 8 |
 | en | out | amplifier enable |
 | fc | out | fast-charge switch |
 
