@@ -13,7 +13,7 @@ XFMR_ARGS := --freq 2.44e9 --inductance 5n --ratio 0.579 --k 0.25 --q 10 --tank-
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUT_CELLS := $(filter-out draw resistance,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 
-.PHONY: all deps netlists layout estimated pictures xfmr rtl build benches crossings two-tone sequencer flow datasheet check test signoff clean
+.PHONY: all deps netlists layout estimated estimated-corners pictures xfmr rtl build benches crossings two-tone sequencer flow datasheet check test signoff clean
 
 all: build benches
 
@@ -63,6 +63,18 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 build/estimated/%.spice: build/extracted/%.spice build/layout/%.gds veetra/resistance.py
 	$(PYTHON) -m veetra.resistance build/extracted/$*.spice build/layout/$*.res --cell $* --out $@
 
+# The same netlists with the estimates at the low and typical res corners,
+# for the crossings at those corners; the sign-off runs the high ones
+estimated-corners: $(foreach res,low typical,$(LAYOUT_CELLS:%=build/estimated_$(res)/%.spice))
+
+build/estimated_low/%.spice: build/extracted/%.spice build/layout/%.gds veetra/resistance.py
+	$(PYTHON) -m veetra.resistance build/extracted/$*.spice build/layout/$*.res --cell $* --res low --out $@
+
+build/estimated_typical/%.spice: build/extracted/%.spice build/layout/%.gds veetra/resistance.py
+	$(PYTHON) -m veetra.resistance build/extracted/$*.spice build/layout/$*.res --cell $* --res typical --out $@
+
+.SECONDARY: $(LAYOUT_CELLS:%=build/extracted/%.spice)
+
 pictures: layout
 	mkdir -p doc/layout
 	for cell in $(LAYOUT_CELLS); do \
@@ -98,7 +110,7 @@ benches: build
 	cat build/results_tt.txt
 
 # Every bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
-crossings: build
+crossings: build estimated-corners
 	$(PYTHON) -m veetra.crossings
 
 # Two-tone transient on the extracted cells at CORNERS (tt and ss_cold unless given), outside CI;

@@ -3,8 +3,9 @@
 # Each material's figure in the kit's res corners, typical, low and high (its
 # rescap parameters rp1, rm1 and so on: ohm a square, or ohm a cut for contacts
 # and vias), and the kit model's tc1. The sign-off takes a plain number for
-# each estimate, so a row is written at the high corner, where the noise figure
-# and the input's stability are worst, and its note gives the other two.
+# each estimate, so its netlists carry the high corner's values, where the
+# noise figure is worst. A row gives the low and typical values too, for runs
+# at those corners outside the sign-off.
 array set kit_figure {
     poly {48.2 44 53.52 0.514e-3} li {12.2 10.31 14.02 0.6045e-3}
     metal1 {0.125 0.111 0.139 3.179e-3} metal2 {0.125 0.111 0.139 3.161e-3}
@@ -178,8 +179,8 @@ proc fmt {value} {
 }
 
 # Writes one row from a procedure that returns its part and its arithmetic:
-# the high corner's value, tc1 weighted by material, and the typical and low
-# values in the note
+# the high corner's value, tc1 weighted by material, the low and typical
+# values, and the note
 proc estimate {channel label picker net procedure} {
     global kit_figure
     lassign [{*}$procedure] part arithmetic
@@ -193,6 +194,6 @@ proc estimate {channel label picker net procedure} {
         set low [expr {$low + $ohms * $least / $nominal}]
         set high [expr {$high + $ohms * $most / $nominal}]
     }
-    puts $channel [format "%s %s %s %s tc1=%.4g \"%s = %s at typical; %s at low R, %s at high R\"" \
-        $label $picker $net [fmt $high] $tc1 $arithmetic [fmt $typical] [fmt $low] [fmt $high]]
+    puts $channel [format "%s %s %s %s tc1=%.4g low=%s typical=%s \"%s = %s at typical; %s at low R, %s at high R\"" \
+        $label $picker $net [fmt $high] $tc1 [fmt $low] [fmt $typical] $arithmetic [fmt $typical] [fmt $low] [fmt $high]]
 }

@@ -12,9 +12,9 @@ CASES = ROOT / "tests" / "cases"
 CELL = CASES / "resistance_cell.spice"
 
 
-def estimated(rows, netlist=CELL, cell="cell", tmp_path=None):
+def estimated(rows, netlist=CELL, cell="cell", tmp_path=None, res="high"):
     out = tmp_path / "cell.spice"
-    resistance.estimate_netlist(netlist, CASES / rows, out, cell)
+    resistance.estimate_netlist(netlist, CASES / rows, out, cell, res)
     return out.read_text().splitlines()
 
 
@@ -112,6 +112,18 @@ def test_source_estimate_degenerates_the_fingers(tmp_path):
     assert float(values["v(x1.s_m1)"]) == pytest.approx(100 * current, rel=1e-6)
 
 
+@pytest.mark.parametrize("res, ohms", [
+    ("high", ["7.5", "0.25", "0.5", "12.0"]),
+    ("typical", ["6.1", "0.2", "0.42", "9.1"]),
+    ("low", ["4.4", "0.12", "0.3", "6.25"]),
+])
+def test_each_res_corner_writes_its_own_values(tmp_path, res, ohms):
+    lines = estimated("resistance_corners.res", tmp_path=tmp_path, res=res)
+    resistors = {line.split()[0]: line.split()[3] for line in lines if line.startswith("R")}
+    assert [resistors[name] for name in ("Rm1_g", "Rm1_d", "Rm1_s", "Rm1_vss")] == ohms
+    assert lines[0].endswith(f"with the estimates at the {res} res corner")
+
+
 # Failures
 
 @pytest.mark.parametrize("rows, message", [
@@ -122,11 +134,19 @@ def test_source_estimate_degenerates_the_fingers(tmp_path):
     ("resistance_garbled_value.res", "'0.5x' is not a number of ohms"),
     ("resistance_garbled_tc1.res", "a quoted note"),
     ("resistance_negative.res", "must be positive"),
+    ("resistance_garbled_corner.res", "'low=4.4x' is not a number"),
+    ("resistance_unknown_corner.res", "expected low=VALUE or typical=VALUE, not 'middle=5'"),
     ("no_such.res", "no_such.res: no such file"),
 ])
 def test_bad_rows_fail(tmp_path, rows, message):
     with pytest.raises(ResistanceError, match=message):
         estimated(rows, tmp_path=tmp_path)
+    assert not (tmp_path / "cell.spice").exists()
+
+
+def test_a_row_without_the_corner_fails(tmp_path):
+    with pytest.raises(ResistanceError, match="gives no low= value"):
+        estimated("resistance_rows.res", tmp_path=tmp_path, res="low")
     assert not (tmp_path / "cell.spice").exists()
 
 
@@ -150,6 +170,10 @@ def test_command_line(tmp_path):
     result = run(str(CELL), str(CASES / "resistance_rows.res"), "--cell", "cell", "--out", str(out))
     assert result.returncode == 0, result.stderr
     assert result.stdout == f"wrote {out} with 5 estimates\n"
+    result = run(str(CELL), str(CASES / "resistance_corners.res"), "--cell", "cell", "--res", "low",
+                 "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert "Rm1_vss vss vss_m1 6.25 tc1=0.000525" in out.read_text().splitlines()
     result = run(str(CELL), str(CASES / "resistance_duplicate.res"), "--cell", "cell", "--out", str(out))
     assert result.returncode == 1
     assert result.stderr.startswith("veetra.resistance: error: ")

@@ -3,6 +3,10 @@
 The crossings are extra corners, added to a copy of every configuration in
 signoff/ and run with `signoff sim`, outside CI. The figures and the rows'
 verdicts go into doc/crossings.rst, failures too.
+
+The sign-off's netlists carry the resistance estimates at the high res
+corner. A crossing at low res, or at none (typical), runs a copy whose
+estimated netlists carry that corner's values (make estimated-corners).
 """
 
 import argparse
@@ -21,6 +25,14 @@ REPORT = ROOT / "doc" / "crossings.rst"
 # One bench run may take this long before it counts as failed
 RUN_SECONDS = 1800
 
+# Where each res corner's estimated netlists lie, as the configurations name them
+ESTIMATED = 'estimated = "build/estimated/{cell}.spice"'
+ESTIMATED_AT = {
+    "high": ESTIMATED,
+    "low": 'estimated = "build/estimated_low/{cell}.spice"',
+    "typical": 'estimated = "build/estimated_typical/{cell}.spice"',
+}
+
 FIGURES = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+): (?P<figures>.*)$")
 ROW = re.compile(r"^row (?P<name>\S+), (?P<verdict>[^:]*): (?P<value>.*?) at (?P<corner>\S+)")
 
@@ -38,24 +50,39 @@ def configurations():
 
 
 def corners():
+    """Each crossing's name and its res corner: high, low, or typical where none is given."""
     with open(CORNERS, "rb") as handle:
         entries = tomllib.load(handle).get("corner", [])
     if not entries:
         raise CrossingError(f"{CORNERS}: no [[corner]]")
-    return [entry["name"] for entry in entries]
+    result = []
+    for entry in entries:
+        res = entry.get("res", "typical")
+        if res not in ESTIMATED_AT:
+            raise CrossingError(f"{CORNERS}: corner {entry['name']}: res {res!r} is not one of "
+                                f"{', '.join(ESTIMATED_AT)}")
+        result.append((entry["name"], res))
+    return result
 
 
-def scratch_copy(path):
-    """The configuration under its own name, with the crossings added."""
-    name = f"{path.stem}_crossings"
-    text = f'name = "{name}"\n' + path.read_text() + "\n" + CORNERS.read_text()
-    copy = WORK / f"{name}.toml"
-    copy.write_text(text)
+def scratch_copies(path):
+    """The configuration under its own name, with the crossings added: one copy
+    for each res corner, whose estimated netlists carry that corner's values."""
+    text = path.read_text()
     with open(path, "rb") as handle:
         # A bench that no corner bears on has nothing to show at a crossing
         benches = [bench["name"] for bench in tomllib.load(handle).get("bench", [])
                    if "no_corners" not in bench]
-    return copy, benches
+    copies = {}
+    for res, line in ESTIMATED_AT.items():
+        if res != "high" and ESTIMATED not in text:
+            raise CrossingError(f"{path}: no line {ESTIMATED!r} to point at the {res} estimates")
+        name = f"{path.stem}_crossings" + ("" if res == "high" else f"_{res}")
+        body = text.replace(ESTIMATED, line)
+        copy = WORK / f"{name}.toml"
+        copy.write_text(f'name = "{name}"\n' + body + "\n" + CORNERS.read_text())
+        copies[res] = copy
+    return copies, benches
 
 
 def run_bench(copy, bench, corner):
@@ -84,13 +111,14 @@ def run_all(workers):
     names = corners()
     jobs = []
     for path in configurations():
-        copy, benches = scratch_copy(path)
-        jobs += [(path.stem, copy, bench) for bench in benches]
+        copies, benches = scratch_copies(path)
+        jobs += [(path.stem, copies, bench) for bench in benches]
 
-    # Runs of one bench share a folder, so its corners go one after another
+    # Runs of one bench in one copy share a folder, so its corners go one after another
     def serial(job):
-        config, copy, bench = job
-        return config, bench, [(corner, *run_bench(copy, bench, corner)) for corner in names]
+        config, copies, bench = job
+        return config, bench, [(corner, *run_bench(copies[res], bench, corner))
+                               for corner, res in names]
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(serial, jobs))
@@ -111,8 +139,11 @@ def report(results):
         "crossings/corners.toml, which cross the specification's ranges: slow and cold at",
         "1.98 V, fast and hot at 1.62 V, slow transistors with low R and C, fast transistors",
         "with high R and C, and vddd at 1.62 V against vdda at 1.98 V and the reverse.",
-        "The drawn cells run on their extracted netlists. Each line names the command that",
-        "made it. A row marked FAIL misses its limit at that crossing.",
+        "The drawn cells run on their extracted netlists with the gate, contact and route",
+        "resistance estimates at the crossing's res corner: high R in the configuration's",
+        "own copy, low R in the copies named _low, typical in those named _typical. Each",
+        "line names the command that made it. A row marked FAIL misses its limit at that",
+        "crossing.",
         "",
     ]
     misses = []
