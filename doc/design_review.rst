@@ -313,7 +313,8 @@ inserted, unless a row says otherwise.
        estimated as 20 um of metal5. The model carries the same resistors.
      - row nf at every corner: 4.99 dB at ss_hot, 0.01 dB inside 5 dB; row
        model_nf_agreement 0.011 dB; our own row nf_margin (4.5 dB) missed,
-       pending with three attempts; ``make crossings``.
+       pending with three attempts; ``make crossings``, with the estimates at
+       each crossing's res corner: 4.98 dB at ss_hot_rcl.
    * - 24
      - vcas was vdda. At ff_hot the replica's cascode M2r sat in triode, M1
        carried 67 times M1r's current against 60, and the stage ran 2.34 to
@@ -372,7 +373,24 @@ inserted, unless a row says otherwise.
        because its bench ran M1 with a higher drain voltage than its bias
        finger. With vcas from a replica diode M1 reads 35.6 mS at ff_hot.
      - low
-     - None. At 2.7 mA and 85 C M1 has 36 to 38 mS at any drain voltage
-       (a scratch DC sweep), and 41 mS would need more than the 2.8 mA
-       budget. The row stays in ``signoff/pending`` with its figure.
+     - None kept. M1 has 40.6 mS of its own at ff_hot (2.82 mA in the cell
+       bench) and the cascode passes 88 % of it at 2.44 GHz. More fingers,
+       the full 2.8 mA and a higher cascode gate were tried and reach 38.2
+       mS together; they are the row's three recorded attempts. The row
+       stays in ``signoff/pending`` with its figure.
      - ``signoff run signoff/lna_stage.toml`` (row stage_gm).
+   * - 30
+     - With the estimates at their low-R values, the crossing of slow
+       transistors at -40 C with low R and C (ss_cold_rcl) reads a least
+       Rollett K of -7.7 at 8.3 GHz. The input is almost lossless there
+       (|S11| 1.003) and M1's capacitive source gives a small negative
+       resistance at its gate. The sign-off's corners, with the high-R
+       estimates, read K of 2.1 or more.
+     - high
+     - None built yet. A damping branch on rfin that the kit can draw costs
+       0.03 dB at ss_hot, more than the noise figure's margin. The planned
+       repair doubles Cc with stacked cap_mim_m3_2 units and adds the branch
+       (K 2.9 and 4.92 dB at ss_hot in scratch runs); it needs the fast
+       charge and the wake bench re-done for twice the capacitance on vg.
+     - ``make crossings`` (row rollett_k at ss_cold_rcl); three recorded
+       attempts; ``signoff/pending`` (crossing_stability).

@@ -343,11 +343,34 @@ there, and nine cycles 0.41 us (scratch copies of the wake bench).
 Kit expressions refused in the extracted netlist
 ------------------------------------------------
 
-The estimates were first written as expressions of the kit's rescap
-parameters (rp1, rcp1, rm1 and so on), so that each would follow the res
-corner. The sign-off reads the project's extracted netlist for its comparison
-with the schematic and needs a number for every resistor ("cannot read the
-value in 'Rm1_vg vg vg_m1 {...}'"). Each estimate is now written at the
-high-R corner, where the noise figure and the input's stability are worst,
-with the typical and low-R values in its note. The routes between the cells
-stay as expressions in the top level, which only the benches read.
+The estimates were first written as expressions of the kit's rescap parameters
+(rp1, rcp1, rm1 and so on), so that each would follow the res corner. The
+sign-off reads the project's extracted netlist for its comparison with the
+schematic and needs a number for every resistor ("cannot read the value in
+'Rm1_vg vg vg_m1 {...}'"). Each estimate is now written at the high-R corner,
+where the noise figure is worst, with its low-R and typical values beside it.
+The routes between the cells stay as expressions in the top level, which only
+the benches read.
+
+Noise figure over its limit at a low-R crossing
+-----------------------------------------------
+
+The crossings run read 5.27 dB at ss_hot_rcl, slow transistors at 85 C with
+low R and C, against the specification's 5 dB. Its netlists carried every
+estimate at the high-R corner, as the sign-off's do, so a crossing at low R
+ran resistances up to three times their low-R values. The crossings now run
+copies of each configuration whose netlists carry the estimates at the
+crossing's own res corner (``make estimated-corners``).
+
+Rollett K below 1 at a low-R crossing
+-------------------------------------
+
+With the estimates at their low-R values, the crossings run read a least K of
+-7.7 at 8.3 GHz at ss_cold_rcl. The input is almost lossless there, and M1,
+whose source is capacitive above the secondary's self-resonance, shows a small
+negative resistance at its gate. The sign-off's corners read K of 2.1 or more
+with the high-R estimates, and ss_cold still reads 1.8 with the low-R ones; the
+crossing's low MIM capacitance, which lowers the gate-source capacitance, tips
+it. A damping branch on rfin fixes K but costs 0.03 dB at ss_hot, which the
+noise figure does not have. The repair, a larger DC block of stacked MIM units
+to pay for the branch, is not built yet.

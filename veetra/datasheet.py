@@ -861,7 +861,8 @@ class Datasheet:
         crossings = read_crossings(CROSSINGS)
         lines += wrap(
             f"The crossings run (``make crossings``, outside CI) runs every bench at "
-            f"{len(crossings['corners'])} extra corners that cross the specification's ranges. "
+            f"{len(crossings['corners'])} extra corners that cross the specification's ranges, "
+            f"with the resistance estimates at each crossing's res corner. "
             f"Its figures are on the Crossings page (`crossings.rst <crossings.rst>`_). Of its "
             f"{crossings['checks']} row checks, {len(crossings['misses'])} missed"
             + (":" if crossings["misses"] else "."))

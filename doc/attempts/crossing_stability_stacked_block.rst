@@ -1,0 +1,26 @@
+Input stability at low R, attempt 3: a larger DC block for the damping branch
+=============================================================================
+
+A larger Cc lowers the noise figure at ss_hot without moving K, and six
+cap_mim_m3_2 units stacked over the six units of Cc double it without adding
+bottom plate on rfin (two more cap_mim_m3_1 units, with their bottom-plate
+capacitance, gained only 0.01 dB). In the scratch runs of attempt 1, the
+stacked Cc with the drawn rfin branch read:
+
+=============================  =============  ================
+figure                         stacked Cc     drawn today
+=============================  =============  ================
+K least at ss_cold_rcl         2.9            -7.7
+NF at ss_hot                   4.92 dB        4.99 dB
+NF at tt                       3.81 dB        3.89 dB
+S11 at ff_hot                  -11.2 dB       -10.3 dB
+S11 at ss_cold                 -12.2 dB       -12.4 dB
+gain at ff_hot                 17.7 dB        17.6 dB
+=============================  =============  ================
+
+It doubles the capacitance on vg. The supply bench, which enables the
+amplifier without fast charge and reads the currents 3 us later, then read
+the stage at 1.55 mA at ss_cold, still charging; the fast charge, the wake
+bench and the supply bench's timing need re-doing with it, and the stacked
+units need their own drawing and rule check. Not built in this cut; it is the
+planned repair.

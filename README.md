@@ -77,14 +77,26 @@ spread of the block currents over the corners (largest over least, 1.11 for
 the stage and 1.17 for the buffer), out's level in power-down, the model's
 figures and the noise and gain budgets.
 
+At the crossings of the ranges (`make crossings`, `doc/crossings.rst`), with
+the resistance estimates at each crossing's res corner, the noise figure is
+met everywhere (4.98 dB at ss_hot_rcl). Rollett K is not: at ss_cold_rcl, slow
+transistors at -40 C with low R and C, it reads -7.7 at 8.3 GHz, where the
+input is almost lossless and M1's capacitive source gives a small negative
+resistance. A damping branch on rfin that the kit can draw costs more noise
+figure than the 0.01 dB margin. The planned repair, a DC block doubled by
+stacked MIM units with that branch, read K 2.9 and 4.92 dB at ss_hot in
+scratch runs but is not built; the miss stays in `signoff/pending`
+(crossing_stability) with three recorded attempts.
+
 Our own targets that are missed are listed in `signoff/pending`. The noise
 figure is 0.49 dB short of the 0.5 dB margin we hold it to; three attempts at
 it, made with the resistance counted, are in `doc/attempts/`. Under mismatch
 the stage and buffer currents spread by 4.9 % and 11.7 % (sigma over mean, 20
 seeds at tt), so at ff_hot some seeds pass their budgets. The buffer's spread
 moves the intercept too, and one of 20 seeds at ss_cold reads 0.01 dB under
--15 dBm. The reference and M1r set the stage's spread; M9, one M1 finger, and
-M4r add the rest of the buffer's.
+-15 dBm. The replica M1r most likely sets the stage's spread, and the buffer
+chain's smallest devices, M9 and M4r, the rest of the buffer's; the seeds were
+not split by device.
 
 The bias holds the currents to 11 % (stage) and 17 % (buffer) over the corners
 from a fixed 45 uA. About 5 % of each is the bench's reference source, a pfet
@@ -104,26 +116,29 @@ Magic extracts the cells for capacitance only, and the kit's MOS models carry
 no gate resistance, so each cell's script also writes `build/layout/CELL.res`:
 one row for each gate, contact or route resistance that the extraction leaves
 out, worked from the script's own geometry with the kit's sheet and contact
-figures (`layout/resistance.tcl`). A row is written at the kit's high-R corner,
-where the noise figure and the input's stability are worst, and its note gives
-the arithmetic and the typical and low-R values. `make build` extracts each
-cell with `signoff extract` and inserts the rows with `veetra.resistance` into
-`build/estimated/CELL.spice`, which every configuration simulates as the
-cell's extracted netlist. Each row moves the devices' terminals on one net to
-a node of their own behind an ideal resistor with its material's tc1. For
-example, `m1 vg vg 2.90` puts M1's 240 gates 2.90 ohm behind vg. The routes
-between the cells and to the transformer's windings are estimated in
-`spice/lna.spice` beside their wire capacitors, as 100 um of metal5, 20 um wide.
+figures (`layout/resistance.tcl`). A row gives its value at the kit's high-R
+corner, where the noise figure is worst, then its low-R and typical values, and
+a note with the arithmetic. The sign-off takes one netlist for every corner, so
+it runs the high-R values; `make estimated-corners` writes the low-R and
+typical netlists as well, which the crossings at those res corners run. `make
+build` extracts each cell with `signoff extract` and inserts the rows with
+`veetra.resistance` into `build/estimated/CELL.spice`, which every
+configuration simulates as the cell's extracted netlist. Each row moves the
+devices' terminals on one net to a node of their own behind an ideal resistor
+with its material's tc1. For example, `m1 vg vg 2.90` puts M1's 240 gates 2.90
+ohm behind vg. The routes between the cells and to the transformer's windings
+are estimated in `spice/lna.spice` beside their wire capacitors, as 100 um of
+metal5, 20 um wide.
 
 | cell | row | high R | typical |
 |---|---|---|---|
 | lna_stage | M1's gate: 240 fingers of 2.5 um fed at one end, bars, riser | 2.90 ohm | 2.31 ohm |
 | lna_stage | M1's source: stripes, the metal3 sheet, the pad's vias | 0.59 ohm | 0.35 ohm |
 | lna_stage | M1's body: nine ring lines to the spine and metal5 | 3.12 ohm | 2.36 ohm |
-| lna_stage | M2's gate: 60 fingers of 2.5 um and the route to Ccas | 11.1 ohm | 9.04 ohm |
+| lna_stage | M2's gate: 60 fingers of 2.5 um and the route to Ccas | 11.4 ohm | 9.30 ohm |
 | lna_buffer | M3's gate: 64 fingers of 2.5 um and the tank bars | 11.0 ohm | 9.02 ohm |
 
-At ss_hot the estimates take 12 % of the output noise. Magic's own resistance
+At ss_hot the estimates take 10.8 % of the noise the amplifier adds (`signoff sim signoff/lna.toml noise --corner ss_hot`). Magic's own resistance
 extraction (`parasitics = "rc"` in a scratch configuration) was used as a check
 of the arithmetic: it gives 11.4 ohm for M3's gate against the row's 11.0, once
 its half-channel lumping of the poly is allowed for.
@@ -158,10 +173,12 @@ loads in `spice/lna.spice`.
 | lna_buffer | 32.9 x 10.4 um | follower gain into 200 fF at least -2.8 dB: -1.81 dB (ss_cold) | M3 as 64 fingers of 2.5 um; M4 as 46 fingers like M4r; out kept off vdda and vbs (34 fF of wiring) |
 
 The stage's own gm row was met before only because M1 then ran with its drain
-0.2 to 0.4 V higher than its bias finger; with the cascode biased from the
-replica, M1 at its 2.7 mA has 36 to 38 mS at ff_hot, and 41 mS there would
-need more current than the 2.8 mA budget allows. The row stays in
-`signoff/pending` with its figure.
+0.2 to 0.4 V higher than its bias finger. With the cascode biased from the
+replica, M1 has 40.6 mS of its own at ff_hot (2.82 mA in the cell bench), and
+the cascode passes 88 % of it to the tank at 2.44 GHz, so the row reads 35.6
+mS. More fingers, the full 2.8 mA budget and a higher cascode gate were each
+tried and reach 38.2 mS together (`doc/attempts/stage_gm_*.rst`). The row
+stays in `signoff/pending` with its figure.
 
 ![lna_stage](doc/layout/lna_stage.png)
 
@@ -194,7 +211,7 @@ The project needs these tools on the machine:
 | `make layout` | runs each cell's Magic script into `build/layout/` (part of every build) |
 | `make estimated` | extracts each drawn cell and writes `build/estimated/CELL.spice` with its resistance estimates (part of every build) |
 | `make pictures` | redraws the layout pictures in `doc/layout/` |
-| `make crossings` | runs every bench at the crossings of the ranges, outside CI, and writes `doc/crossings.rst` |
+| `make crossings` | runs every bench at the crossings of the ranges, outside CI, with the resistance estimates at each crossing's res corner, and writes `doc/crossings.rst` |
 | `make two-tone` | the two-tone transient on the extracted cells at tt and ss_cold (or `CORNERS="tt"`), outside CI, and writes `doc/linearity.rst` from each corner's record |
 | `make sequencer` | the sequencer's self-checking testbench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow on the sequencer, with its slack at both corners and its route violations |
