@@ -220,12 +220,14 @@ The project needs these tools on the machine:
 `signoff/pending` lists every row that is not met yet and every part of the
 specification that is not built yet.
 
-On this machine `bash .ci/run` on a clean clone with an empty HOME took 256 s
-of wall time, most of it the amplifier's `signoff run` (196 s for its rows at
-five corners, with the mismatch samples, the five wake transients, the model
-bench and the OpenROAD flow run in parallel). The crossings run and the
-two-tone run are kept out of CI; they took about 80 and 8 minutes, with other
-runs sharing the machine.
+On this machine `bash .ci/run` on a clean clone with an empty HOME took 731 s
+(12.2 minutes) of wall time, most of it the amplifier's `signoff run` (612 s
+for its rows at five corners, with the mismatch samples, the five wake
+transients, the model bench and the OpenROAD flow run in parallel). The
+crossings run and the two-tone run are kept out of CI; the crossings took 70
+minutes with five benches at once (`python3 -m veetra.crossings --workers 5`,
+after `make build estimated-corners`), and the two-tone run at tt and ss_cold
+took 35 minutes.
 
 ## Files
 
