@@ -20,7 +20,10 @@ gain at ff_hot                 17.7 dB        17.6 dB
 
 It doubles the capacitance on vg. The supply bench, which enables the
 amplifier without fast charge and reads the currents 3 us later, then read
-the stage at 1.55 mA at ss_cold, still charging; the fast charge, the wake
-bench and the supply bench's timing need re-doing with it, and the stacked
-units need their own drawing and rule check. Not built in this cut; it is the
-planned repair.
+the stage at 1.55 mA at ss_cold, still charging. A copy of the wake bench's
+run at ss_cold with the stacked Cc had not settled by the end of its 2.2 us
+transient: the gain in its final window still moved by 0.134 dB, over the
+0.1 dB that the wake reader accepts, so it gave no figure. The fast charge,
+the wake bench and the supply bench's timing need re-doing with it, and the
+stacked units need their own drawing and rule check. Not built in this cut;
+it is the planned repair.
