@@ -23,7 +23,9 @@ amplifier without fast charge and reads the currents 3 us later, then read
 the stage at 1.55 mA at ss_cold, still charging. A copy of the wake bench's
 run at ss_cold with the stacked Cc had not settled by the end of its 2.2 us
 transient: the gain in its final window still moved by 0.134 dB, over the
-0.1 dB that the wake reader accepts, so it gave no figure. The fast charge,
-the wake bench and the supply bench's timing need re-doing with it, and the
-stacked units need their own drawing and rule check. Not built in this cut;
-it is the planned repair.
+0.1 dB that the wake reader accepts, so it gave no figure. With the fast
+charge's switch and its resistor repeated twice in the same copy, it read
+0.51 us, and three times 0.41 us, against the specification's 1.5 us and
+the 0.5 us stretch. The fast-charge switch, the supply bench's timing and the
+stacked units' drawing and rule check are what remain. Not built in this
+cut; it is the planned repair.
