@@ -60,18 +60,20 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 	test -s $@
 
 # The cell's script writes its .res with its .gds
+ESTIMATE = $(PYTHON) -m veetra.resistance build/extracted/$*.spice build/layout/$*.res --cell $*
+
 build/estimated/%.spice: build/extracted/%.spice build/layout/%.gds veetra/resistance.py
-	$(PYTHON) -m veetra.resistance build/extracted/$*.spice build/layout/$*.res --cell $* --out $@
+	$(ESTIMATE) --out $@
 
 # The same netlists with the estimates at the low and typical res corners,
 # for the crossings at those corners; the sign-off runs the high ones
 estimated-corners: $(foreach res,low typical,$(LAYOUT_CELLS:%=build/estimated_$(res)/%.spice))
 
 build/estimated_low/%.spice: build/extracted/%.spice build/layout/%.gds veetra/resistance.py
-	$(PYTHON) -m veetra.resistance build/extracted/$*.spice build/layout/$*.res --cell $* --res low --out $@
+	$(ESTIMATE) --res low --out $@
 
 build/estimated_typical/%.spice: build/extracted/%.spice build/layout/%.gds veetra/resistance.py
-	$(PYTHON) -m veetra.resistance build/extracted/$*.spice build/layout/$*.res --cell $* --res typical --out $@
+	$(ESTIMATE) --res typical --out $@
 
 .SECONDARY: $(LAYOUT_CELLS:%=build/extracted/%.spice)
 

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 from scipy.constants import k as BOLTZMANN
 
+import cli
 from veetra import measure
 from veetra.measure import MeasureError
 
@@ -21,15 +22,6 @@ SETTLE_TAUS = math.log(1 / (1 - 10 ** (-1 / 20)))
 def run(*args):
     return subprocess.run([sys.executable, "-m", "veetra.measure", *args], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, number = line.split(" = ")
-        values[name] = float(number)
-    return values
 
 
 def assert_cli_error(result, message):
@@ -137,7 +129,7 @@ def test_cli_rejects_bad_arguments(args, message):
 
 def test_matched_source_reads_0_db(tmp_path):
     simulate("matched_load.cir", tmp_path)
-    values = figures(run("ac", str(tmp_path / "matched_ac.txt"), "--rs", "50"))
+    values = cli.printed(run("ac", str(tmp_path / "matched_ac.txt"), "--rs", "50"))
     assert values["gain_db"] == pytest.approx(0, abs=1e-6)
     assert values["s11_db"] < -40
     assert values["rin_min_ohm"] == pytest.approx(50, rel=1e-6)
@@ -160,7 +152,7 @@ def test_input_impedance_and_s11(load, reflection):
 
 def test_pad_gain_and_match(tmp_path):
     simulate("pad_noise.cir", tmp_path)
-    values = figures(run("ac", str(tmp_path / "pad_ac.txt"), "--rs", "50",
+    values = cli.printed(run("ac", str(tmp_path / "pad_ac.txt"), "--rs", "50",
                          "--rin-band", "2.4e9", "2.48e9"))
     assert values["gain_db"] == pytest.approx(-3.0103, abs=1e-3)
     assert values["s11_db"] < -40
@@ -219,7 +211,7 @@ def test_noise_figure_analytic():
 
 def test_noise_figure_of_3_db_pad(tmp_path):
     simulate("pad_noise.cir", tmp_path)
-    values = figures(run("noise", "--ac", str(tmp_path / "pad_ac.txt"),
+    values = cli.printed(run("noise", "--ac", str(tmp_path / "pad_ac.txt"),
                          "--noise", str(tmp_path / "pad_noise.txt"), "--rs", "50"))
     assert values["nf_db"] == pytest.approx(3.0103, abs=0.005)
 
@@ -232,7 +224,7 @@ def test_noise_cli_synthetic(tmp_path):
                  {"v(emf)": np.full(3, 2.0 + 0j), "v(out)": 2 * h})
     write_wrdata(tmp_path / "noise.txt", "frequency", freq,
                  {"onoise_spectrum": np.sqrt(3 * source)})
-    values = figures(run("noise", "--ac", str(tmp_path / "ac.txt"),
+    values = cli.printed(run("noise", "--ac", str(tmp_path / "ac.txt"),
                          "--noise", str(tmp_path / "noise.txt"), "--rs", "50"))
     assert values["nf_db"] == pytest.approx(6.0206, abs=1e-3)
 
@@ -271,7 +263,7 @@ def test_attenuator_stability_in_both_orders(tmp_path, losses, at):
     first, second = port_runs(s)
     for name, (emf, v1, v2) in (("port1.txt", first), ("port2.txt", second)):
         write_wrdata(tmp_path / name, "frequency", freq, {"v(emf)": emf, "v(p1)": v1, "v(p2)": v2})
-    values = figures(run("stability", "--port1", str(tmp_path / "port1.txt"),
+    values = cli.printed(run("stability", "--port1", str(tmp_path / "port1.txt"),
                          "--port2", str(tmp_path / "port2.txt"), "--z0", "50",
                          "--band", "1e9", "5e9"))
     assert values["k_min"] == pytest.approx((1.5**2 + 1) / 3, abs=1e-5)
@@ -283,7 +275,7 @@ def test_attenuator_stability_in_both_orders(tmp_path, losses, at):
 def test_pad_stability_from_ngspice(tmp_path):
     simulate("pad_port1.cir", tmp_path)
     simulate("pad_port2.cir", tmp_path)
-    values = figures(run("stability", "--port1", str(tmp_path / "pad_port1.txt"),
+    values = cli.printed(run("stability", "--port1", str(tmp_path / "pad_port1.txt"),
                          "--port2", str(tmp_path / "pad_port2.txt"), "--z0", "50"))
     assert values["k_min"] == pytest.approx(1.25, abs=1e-5)
     assert values["delta_max"] == pytest.approx(0.5, abs=1e-5)
@@ -391,7 +383,7 @@ def test_wake_fails_when_always_on():
 def test_wake_cli(tmp_path):
     time, wake, enable, out = wake_record(tau=20e-9, wake_at=20e-9, enable_at=70e-9, end=400e-9)
     write_wrdata(tmp_path / "wake.txt", "time", time, {"v(wake)": wake, "v(en)": enable, "v(out)": out})
-    values = figures(run("wake", str(tmp_path / "wake.txt"), "--tone", "2.44G",
+    values = cli.printed(run("wake", str(tmp_path / "wake.txt"), "--tone", "2.44G",
                          "--available", "10m", "--threshold", "0.9", "--floor-db", "12"))
     assert list(values) == ["wake_us", "gain_db", "en_delay_us"]
     assert values["wake_us"] == pytest.approx(0.05 + SETTLE_TAUS * 0.02, abs=1e-3)
@@ -411,7 +403,7 @@ def test_peak_gain_frequency(tmp_path):
     out = 10 / (1 + 3j * (freq / 2.5e9 - 2.5e9 / freq))
     write_wrdata(tmp_path / "ac.txt", "frequency", freq,
                  {"v(emf)": emf, "v(rfin)": emf / 2, "v(out)": out})
-    values = figures(run("ac", str(tmp_path / "ac.txt"), "--rs", "50"))
+    values = cli.printed(run("ac", str(tmp_path / "ac.txt"), "--rs", "50"))
     assert values["peak_gain_ghz"] == pytest.approx(2.5)
     assert values["gain_db"] < 20
 

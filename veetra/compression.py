@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from veetra.measure import MeasureError, read_wrdata, scale_of, vector, write_figures
+from veetra.measure import MeasureError, finite_figures, read_wrdata, scale_of, vector, write_figures
 from veetra.units import Parser, argument_value
 
 TONE = 2.44e9
@@ -188,10 +188,7 @@ def main(argv=None):
                 sys.stderr.write(f"step {number}: pin {entry['pin_dbm']:.3f} dBm, gain "
                                  f"{entry['gain_db']:.3f} dB ({entry['gain_db'] - reference:+.3f}), "
                                  f"drift {entry['drift_db']:+.4f} dB\n")
-        result = figures(steps)
-        for name, number in result.items():
-            if not math.isfinite(number):
-                raise MeasureError(f"{name} is {number}")
+        result = finite_figures(figures(steps))
     except MeasureError as error:
         command_line.exit(1, f"{command_line.prog}: error: {error}\n")
     write_figures(result)

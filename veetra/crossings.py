@@ -25,13 +25,11 @@ REPORT = ROOT / "doc" / "crossings.rst"
 # One bench run may take this long before it counts as failed
 RUN_SECONDS = 1800
 
-# Where each res corner's estimated netlists lie, as the configurations name them
-ESTIMATED = 'estimated = "build/estimated/{cell}.spice"'
-ESTIMATED_AT = {
-    "high": ESTIMATED,
-    "low": 'estimated = "build/estimated_low/{cell}.spice"',
-    "typical": 'estimated = "build/estimated_typical/{cell}.spice"',
-}
+# Where each res corner's estimated netlists lie, as the configurations name
+# them: the sign-off's (high) in build/estimated, the others beside it
+ESTIMATED_AT = {res: f'estimated = "build/estimated{suffix}/{{cell}}.spice"'
+                for res, suffix in (("high", ""), ("low", "_low"), ("typical", "_typical"))}
+ESTIMATED = ESTIMATED_AT["high"]
 
 FIGURES = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+): (?P<figures>.*)$")
 ROW = re.compile(r"^row (?P<name>\S+), (?P<verdict>[^:]*): (?P<value>.*?) at (?P<corner>\S+)")

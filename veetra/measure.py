@@ -633,14 +633,19 @@ def main(argv=None):
     command_line = parser()
     args = command_line.parse_args(argv)
     try:
-        result = figures(args)
-        for name, number in result.items():
-            if not math.isfinite(number):
-                raise MeasureError(f"{name} is {number}")
+        result = finite_figures(figures(args))
     except MeasureError as error:
         command_line.exit(1, f"{command_line.prog}: error: {error}\n")
     write_figures(result)
     return 0
+
+
+def finite_figures(result):
+    """The figures, once each is known to be a finite number."""
+    for name, number in result.items():
+        if not math.isfinite(number):
+            raise MeasureError(f"{name} is {number}")
+    return result
 
 
 def write_figures(result):

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from veetra.measure import MeasureError, read_wrdata, scale_of, vector
+from veetra.measure import MeasureError, finite_figures, read_wrdata, scale_of, vector, write_figures
 from veetra.units import Parser, argument_value, format_argument
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -737,12 +737,7 @@ def main(argv=None):
     args = command_line.parse_args(argv)
     try:
         if args.mode == "measure":
-            result = record_figures(args.file, args.window)
-            for name, number in result.items():
-                if not math.isfinite(number):
-                    raise MeasureError(f"{name} is {number}")
-            for name, number in result.items():
-                sys.stdout.write(f"{name} = {number:.6g}\n")
+            write_figures(finite_figures(record_figures(args.file, args.window)))
         else:
             run(args.corners, args.levels, args.workers,
                 " ".join(["python3 -m veetra.twotone", *argv]))
