@@ -10,6 +10,9 @@ PYTHON_EXE ?= python3
 # Transformer: 5 nH primary, 1.68 nH secondary, k 0.25, tank QL 3.5
 XFMR_ARGS := --freq 2.44e9 --inductance 5n --ratio 0.579 --k 0.25 --q 10 --tank-q 3.5
 
+# The same model with the kit's metal5 tc1 on both windings, for the noise_windings bench
+XFMR_WINDING_TC1 := 3.5e-3
+
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUT_CELLS := $(filter-out draw resistance,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 
@@ -85,15 +88,21 @@ pictures: layout
 
 # Built next to the committed model, from a folder where --out reads the same,
 # so that the first lines agree
-xfmr: build/spice/lna_xfmr.spice
+xfmr: build/spice/lna_xfmr.spice build/spice/lna_xfmr_tc.spice
 
 build/spice/lna_xfmr.spice: veetra/xfmr.py veetra/units.py Makefile
 	mkdir -p build/spice
 	cd build && PYTHONPATH=$(CURDIR) $(PYTHON) -m veetra.xfmr $(XFMR_ARGS) --out spice/lna_xfmr.spice > spice/lna_xfmr.txt
 
-# Copies a fresh model over the committed one after a change of XFMR_ARGS
-xfmr-update: build/spice/lna_xfmr.spice
-	cp $< spice/lna_xfmr.spice
+build/spice/lna_xfmr_tc.spice: veetra/xfmr.py veetra/units.py Makefile
+	mkdir -p build/spice
+	cd build && PYTHONPATH=$(CURDIR) $(PYTHON) -m veetra.xfmr $(XFMR_ARGS) --winding-tc1 $(XFMR_WINDING_TC1) \
+	    --out spice/lna_xfmr_tc.spice > spice/lna_xfmr_tc.txt
+
+# Copies fresh models over the committed ones after a change of XFMR_ARGS
+xfmr-update: build/spice/lna_xfmr.spice build/spice/lna_xfmr_tc.spice
+	cp build/spice/lna_xfmr.spice spice/lna_xfmr.spice
+	cp build/spice/lna_xfmr_tc.spice spice/lna_xfmr_tc.spice
 
 rtl: build/rtl/lna_seq.vvp
 
@@ -101,15 +110,42 @@ build/rtl/lna_seq.vvp: rtl/lna_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s lna_seq -o $@ $<
 
-# One run of each bench at typical, and the table of their figures
+# One run of each bench at typical, BENCH_JOBS at once, and the table of their
+# figures. Every bench writes its own run folder, so they can share the machine.
+# The sub-make keeps going past a failed bench so that the others finish, and
+# then fails the target.
+BENCH_JOBS ?= 4
+
+# wake is the longest bench, so it starts first
+BENCH_RUNS := $(addprefix bench-,wake $(filter-out wake,$(BENCHES)))
+BENCH_FILES := $(foreach bench,$(BENCHES),build/bench_$(bench).log build/bench_$(bench).seconds build/bench_$(bench).result)
+
 benches: build
-	rm -f build/results_tt.txt build/bench_seconds.txt
+	rm -f build/results_tt.txt build/bench_seconds.txt $(BENCH_FILES)
+	@$(MAKE) -f $(firstword $(MAKEFILE_LIST)) --no-print-directory -k -j$(BENCH_JOBS) $(BENCH_RUNS); status=$$?; \
+	touch build/results_tt.txt build/bench_seconds.txt; \
+	failed=; \
 	for bench in $(BENCHES); do \
-	    /usr/bin/time -f "$$bench %e s" -a -o build/bench_seconds.txt \
-	        signoff sim signoff/lna.toml $$bench --corner tt > build/bench_$$bench.log 2>&1 || exit 1; \
-	    grep "^$$bench tt:" build/bench_$$bench.log >> build/results_tt.txt || exit 1; \
-	done
-	cat build/results_tt.txt
+	    if [ -f build/bench_$$bench.result ]; then cat build/bench_$$bench.result >> build/results_tt.txt; else failed="$$failed $$bench"; fi; \
+	    if [ -f build/bench_$$bench.seconds ]; then tail -1 build/bench_$$bench.seconds >> build/bench_seconds.txt; fi; \
+	done; \
+	cat build/results_tt.txt; \
+	if [ -n "$$failed" ]; then echo "benches failed:$$failed"; exit 1; fi; \
+	exit $$status
+
+.PHONY: $(BENCH_RUNS)
+$(BENCH_RUNS): bench-%:
+	@echo "bench $* started"
+	@if /usr/bin/time -f "$* %e s" -o build/bench_$*.seconds \
+	        signoff sim signoff/lna.toml $* --corner tt > build/bench_$*.log 2>&1 \
+	    && grep "^$* tt:" build/bench_$*.log > build/bench_$*.result; then \
+	    echo "bench $* done in $$(tail -1 build/bench_$*.seconds | cut -d' ' -f2-)"; \
+	else \
+	    rm -f build/bench_$*.result; \
+	    printf '%s\n%s\n' "bench $* FAILED after $$(tail -1 build/bench_$*.seconds | cut -d' ' -f2-), end of build/bench_$*.log:" \
+	        "$$(tail -20 build/bench_$*.log | sed 's/^/    $*: /')"; \
+	    exit 1; \
+	fi
 
 # Every bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: build estimated-corners

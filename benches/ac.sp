@@ -1,6 +1,7 @@
 * Veetra ac bench: gain, S11 and input resistance, 50 ohm source, 200 fF load
 
 .include ../spice/lna.spice
+.include ../spice/lna_xfmr.spice
 .include iref_source.spice
 .include common.spice
 .include pins.spice

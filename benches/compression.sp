@@ -1,6 +1,7 @@
 * Veetra compression bench: 2.44 GHz tone stepped in level from the 50 ohm source, output record for P1dB
 
 .include ../spice/lna.spice
+.include ../spice/lna_xfmr.spice
 .include iref_source.spice
 .include common.spice
 .include pins.spice

@@ -1,6 +1,7 @@
 * Veetra stability bench: two ports, 50 ohm at the input and beside the 200 fF load
 
 .include ../spice/lna.spice
+.include ../spice/lna_xfmr.spice
 .include iref_source.spice
 .include common.spice
 .include pins.spice

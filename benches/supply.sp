@@ -1,6 +1,7 @@
 * Veetra supply bench: power-down, active, power-down again
 
 .include ../spice/lna.spice
+.include ../spice/lna_xfmr.spice
 .include iref_source.spice
 .include common.spice
 .include pins.spice

@@ -1,6 +1,7 @@
 * Veetra two-tone bench: 2.44 and 2.45 GHz from the 50 ohm source, output record for IIP3
 
 .include ../spice/lna.spice
+.include ../spice/lna_xfmr.spice
 .include iref_source.spice
 .include common.spice
 .include pins.spice

@@ -1,6 +1,7 @@
 * Veetra wake bench: wake edge to output within 1 dB of final, sequencer co-simulated
 
 .include ../spice/lna.spice
+.include ../spice/lna_xfmr.spice
 .include iref_source.spice
 .include common.spice
 .include seq_cosim.spice

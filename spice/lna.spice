@@ -1,7 +1,5 @@
 * Veetra top level: transformer-feedback cascode LNA with bias, fast charge and output buffer
 
-.include lna_xfmr.spice
-
 .subckt lna rfin out en fc iref vdda vssa
 xcore rfin out en fc iref vdda vdda vdda vssa lna_core
 .ends lna

@@ -229,6 +229,152 @@ def test_noise_cli_synthetic(tmp_path):
     assert values["nf_db"] == pytest.approx(6.0206, abs=1e-3)
 
 
+# Noise parameters
+
+GRID = np.array([complex(r, x) for r, x in [
+    (20, -20), (20, 40), (20, 90), (30, -60), (30, 10), (30, 60), (50, -30), (50, 0),
+    (50, 45), (50, 100), (70, -50), (70, 20), (70, 70), (100, -60), (100, 30), (100, 100)]])
+
+
+def two_port_factors(zs, fmin, rn, zopt):
+    ys, yopt = 1 / np.asarray(zs), 1 / zopt
+    return fmin + rn / ys.real * np.abs(ys - yopt) ** 2
+
+
+@pytest.mark.parametrize("fmin, rn, zopt", [
+    (1.8, 30.0, 35 + 40j),
+    (2.5, 12.0, 60 - 25j),
+])
+def test_noise_parameters_known_answer(fmin, rn, zopt):
+    fitted = measure.fit_noise_parameters(GRID, two_port_factors(GRID, fmin, rn, zopt))
+    assert fitted.fmin == pytest.approx(fmin, rel=1e-9)
+    assert fitted.rn == pytest.approx(rn, rel=1e-9)
+    assert fitted.zopt.real == pytest.approx(zopt.real, rel=1e-9)
+    assert fitted.zopt.imag == pytest.approx(zopt.imag, rel=1e-9)
+    assert fitted.residual_db < 1e-9
+
+
+def test_noise_parameters_any_order():
+    factors = two_port_factors(GRID, 1.8, 30.0, 35 + 40j)
+    order = np.arange(len(GRID))[::-1]
+    fitted = measure.fit_noise_parameters(GRID[order], factors[order])
+    assert fitted.zopt == pytest.approx(35 + 40j, rel=1e-9)
+
+
+def test_noise_parameters_need_enough_points():
+    factors = two_port_factors(GRID, 1.8, 30.0, 35 + 40j)
+    with pytest.raises(MeasureError, match="7 source impedances; the noise parameters need at least 8"):
+        measure.fit_noise_parameters(GRID[:7], factors[:7])
+
+
+@pytest.mark.parametrize("zs", [
+    np.array([20, 30, 40, 50, 60, 70, 85, 100], dtype=complex),
+    np.full(10, 50 + 20j),
+    # one source conductance for all
+    1 / (0.02 + 1j * np.linspace(-0.02, 0.02, 9)),
+])
+def test_noise_parameters_reject_a_degenerate_set(zs):
+    with pytest.raises(MeasureError, match="do not tell the four noise parameters apart"):
+        measure.fit_noise_parameters(zs, two_port_factors(zs, 1.8, 30.0, 35 + 40j))
+
+
+def test_noise_parameters_reject_a_poor_fit():
+    factors = two_port_factors(GRID, 1.8, 30.0, 35 + 40j)
+    factors[5] *= 10 ** (0.1 / 10)
+    with pytest.raises(MeasureError, match="miss a point by"):
+        measure.fit_noise_parameters(GRID, factors)
+
+
+def test_noise_parameters_reject_unphysical_points():
+    factors = two_port_factors(GRID, 1.8, 30.0, 35 + 40j)
+    with pytest.raises(MeasureError, match="below 1"):
+        measure.fit_noise_parameters(GRID, factors - 1)
+    with pytest.raises(MeasureError, match="positive real part"):
+        measure.fit_noise_parameters(-GRID, factors)
+    with pytest.raises(MeasureError, match="one noise factor for each"):
+        measure.fit_noise_parameters(GRID, factors[:-1])
+
+
+DUT_INPUT = 45 - 30j
+DUT_GAIN = 3 - 2j
+
+
+def write_sources(path, factors, zs=GRID, series_loss=0.0):
+    """The bench's source file for a two-port with input DUT_INPUT and gain DUT_GAIN.
+
+    series_loss is a resistance in the reactance, which the bench must not have.
+    """
+    emf = np.full(len(zs), 1.0 + 0j)
+    current = emf / (zs + series_loss + DUT_INPUT)
+    onoise = np.sqrt((factors - 1) * 4 * BOLTZMANN * 290 * zs.real) * abs(DUT_GAIN)
+    write_wrdata(path, "frequency", np.full(len(zs), TONE), {
+        "rsource": zs.real, "emf": emf, "source": emf - zs.real * current,
+        "rfin": emf - (zs + series_loss) * current, "out": DUT_GAIN * emf, "onoise": onoise})
+
+
+def write_50_ohm_runs(folder, factor):
+    freq = np.array([2.40e9, 2.44e9, 2.48e9])
+    onoise = np.sqrt((factor - 1) * 4 * BOLTZMANN * 290 * 50) * abs(DUT_GAIN)
+    write_wrdata(folder / "ac.txt", "frequency", freq,
+                 {"v(emf)": np.full(3, 1.0 + 0j), "v(out)": np.full(3, DUT_GAIN)})
+    write_wrdata(folder / "noise.txt", "frequency", freq, {"onoise_spectrum": np.full(3, onoise)})
+
+
+def run_noise(folder, sources):
+    return run("noise", "--ac", str(folder / "ac.txt"), "--noise", str(folder / "noise.txt"),
+               "--rs", "50", "--sources", str(sources))
+
+
+def test_noise_parameters_cli(tmp_path):
+    fmin, rn, zopt = 2.5, 40.0, 36 + 47j
+    write_50_ohm_runs(tmp_path, two_port_factors([50], fmin, rn, zopt)[0])
+    write_sources(tmp_path / "sources.txt", two_port_factors(GRID, fmin, rn, zopt))
+    values = cli.printed(run_noise(tmp_path, tmp_path / "sources.txt"))
+    assert values["nf_min_db"] == pytest.approx(10 * math.log10(fmin), abs=1e-5)
+    assert values["optimum_resistance_ohm"] == pytest.approx(36, abs=1e-3)
+    assert values["optimum_reactance_ohm"] == pytest.approx(47, abs=1e-3)
+    assert values["noise_resistance_ohm"] == pytest.approx(40, abs=1e-3)
+    assert values["noise_fit_residual_db"] < 1e-5
+
+
+def test_noise_parameters_must_agree_with_the_50_ohm_run(tmp_path):
+    write_50_ohm_runs(tmp_path, 2.0)
+    write_sources(tmp_path / "sources.txt", two_port_factors(GRID, 1.8, 30.0, 35 + 40j))
+    assert_cli_error(run_noise(tmp_path, tmp_path / "sources.txt"),
+                     "the noise parameters give")
+
+
+def test_noise_parameters_need_a_lossless_reactance(tmp_path):
+    factors = two_port_factors(GRID, 1.8, 30.0, 35 + 40j)
+    write_50_ohm_runs(tmp_path, two_port_factors([50], 1.8, 30.0, 35 + 40j)[0])
+    write_sources(tmp_path / "sources.txt", factors, series_loss=0.5)
+    assert_cli_error(run_noise(tmp_path, tmp_path / "sources.txt"),
+                     "the series reactance is not lossless")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.txt", "no such file"),
+    ("empty.txt", "empty file"),
+    ("noise_sources_truncated.txt", "line 7 has 7 fields but the header names 11 columns"),
+    ("garbled_field.txt", "is not a number"),
+])
+def test_noise_parameters_reject_bad_files(tmp_path, case, message):
+    write_50_ohm_runs(tmp_path, 2.0)
+    assert_cli_error(run_noise(tmp_path, CASES / case), message)
+
+
+def test_noise_parameters_need_every_vector(tmp_path):
+    write_50_ohm_runs(tmp_path, 2.0)
+    write_wrdata(tmp_path / "sources.txt", "frequency", np.full(8, TONE),
+                 {"rsource": np.full(8, 50.0), "emf": np.ones(8, dtype=complex)})
+    assert_cli_error(run_noise(tmp_path, tmp_path / "sources.txt"), "no vector source")
+    write_sources(tmp_path / "sources.txt", two_port_factors(GRID, 1.8, 30.0, 35 + 40j))
+    assert_cli_error(run("noise", "--ac", str(tmp_path / "ac.txt"), "--noise",
+                         str(tmp_path / "noise.txt"), "--rs", "50", "--freq", "2.4e9",
+                         "--sources", str(tmp_path / "sources.txt")),
+                     "every source must be run at 2.4e+09 Hz")
+
+
 # S-parameters and stability
 
 def port_runs(s, emf1=0.7 * np.exp(0.3j), emf2=1.3 * np.exp(-1j)):

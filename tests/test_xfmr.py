@@ -236,3 +236,77 @@ wrdata check.txt v(p1) v(s1)
     # s1 leads by 90 degrees with magnitude omega*M, so the dot is at s1
     assert secondary.imag == pytest.approx(omega * 0.696e-9, rel=0.01)
     assert abs(secondary.real) < 0.01 * secondary.imag
+
+
+# Windings' temperature coefficient
+
+def winding_lines(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines()
+            if line.startswith(("Rpri", "Rsec"))}
+
+
+def test_winding_tc1_on_both_windings(tmp_path):
+    out = tmp_path / "lna_xfmr_tc.spice"
+    result = run(*TYPICAL, "--winding-tc1", "3.5e-3", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    windings = winding_lines(text)
+    assert windings["Rpri"][:2] == ["pri", "p2"] and windings["Rpri"][3:] == ["tc1=0.0035"]
+    assert windings["Rsec"][:2] == ["sec", "s2"] and windings["Rsec"][3:] == ["tc1=0.0035"]
+    assert float(windings["Rpri"][2]) == pytest.approx(9.19858, rel=1e-5)
+    assert text.count("tc1=") == 2
+    assert ".subckt lna_xfmr p1 p2 s1 s2" in text.splitlines()
+
+    # the first line rebuilds it, tc and all
+    command = shlex.split(text.splitlines()[0].split(": ", 1)[1])
+    assert command[-4:-2] == ["--winding-tc1", "0.0035"]
+    out.unlink()
+    assert run(*command[3:]).returncode == 0
+    assert out.read_text() == text
+
+
+def test_winding_tc1_value_is_kept(tmp_path):
+    out = tmp_path / "lna_xfmr_tc.spice"
+    assert run(*TYPICAL, "--winding-tc1", "4m", "--out", str(out)).returncode == 0
+    windings = winding_lines(out.read_text())
+    assert windings["Rpri"][3:] == windings["Rsec"][3:] == ["tc1=0.004"]
+
+
+def test_default_writes_no_tc(tmp_path):
+    out = tmp_path / "lna_xfmr.spice"
+    assert run(*TYPICAL, "--out", str(out)).returncode == 0
+    text = out.read_text()
+    assert "tc1" not in text and "tc2" not in text
+    assert all(len(fields) == 3 for fields in winding_lines(text).values())
+
+
+def test_winding_tc1_rejects_garbled_value():
+    result = run(*TYPICAL, "--winding-tc1", "3.5e-3x")
+    assert result.returncode != 0
+    assert "argument --winding-tc1" in result.stderr
+
+
+def test_winding_tc1_in_ngspice(tmp_path):
+    """The primary's resistance at 85 C is 1 + 3.5e-3 * 58 times its value at tnom."""
+    model = tmp_path / "lna_xfmr_tc.spice"
+    assert run(*TYPICAL, "--winding-tc1", "3.5e-3", "--out", str(model)).returncode == 0
+    deck = tmp_path / "check.cir"
+    deck.write_text(f"""transformer model check at 85 C
+.include {model}
+.temp 85
+Idrive 0 p1 dc 0 ac 1
+Xxfmr p1 0 s1 0 lna_xfmr
+Ropen s1 0 1e9
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 1 100e6 100e6
+wrdata check.txt v(p1)
+.endc
+.end
+""")
+    run_ngspice(deck, tmp_path)
+    fields = [float(field) for field in (tmp_path / "check.txt").read_text().splitlines()[1].split()]
+    resistance = 2 * math.pi * 2.44e9 * 6e-9 / 10
+    assert fields[1] == pytest.approx(resistance * (1 + 3.5e-3 * 58), rel=0.01)

@@ -233,6 +233,7 @@ def bench_deck(header, netlist, root, vdd, corner):
         f".include {header}",
         f".include {netlist}",
         f".include {lna}",
+        f".include {root / 'spice' / 'lna_xfmr.spice'}",
         f".include {iref_source}",
         "",
         "Vdda vdda 0 {vdd}",

@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+from dataclasses import dataclass, replace
 
 import numpy as np
 import skrf
@@ -170,13 +171,135 @@ def nonzero(values, what):
     return values
 
 
-def noise_figure_db(onoise, h, rs, temperature=T0):
-    """NF from the circuit's own output noise density and h = v_out / v_emf.
+def noise_factor(onoise, h, rs, temperature=T0):
+    """F from the circuit's own output noise density and h = v_out / v_emf.
 
     The source resistor must be noiseless in the run that gives onoise.
     """
     source = 4 * BOLTZMANN * temperature * rs * np.abs(nonzero(h, "transfer v_out/v_emf")) ** 2
-    return 10 * np.log10(1 + np.abs(onoise) ** 2 / source)
+    return 1 + np.abs(onoise) ** 2 / source
+
+
+def noise_figure_db(onoise, h, rs, temperature=T0):
+    return 10 * np.log10(noise_factor(onoise, h, rs, temperature))
+
+
+# Noise parameters
+
+# Four unknowns; twice as many points leave a residual worth reading
+NOISE_FIT_LEAST_POINTS = 8
+
+# Smallest singular value of the column-normalised fit matrix, against the largest
+NOISE_FIT_CONDITION = 1e-6
+
+# A linear two-port follows the fit exactly, so anything above rounding means
+# the points do not come from one circuit at one frequency
+NOISE_FIT_RESIDUAL_DB = 0.01
+
+# Relative slack on the real part of a source impedance against its resistor
+SOURCE_RESISTANCE_TOLERANCE = 1e-6
+
+
+@dataclass(frozen=True)
+class NoiseParameters:
+    fmin: float
+    rn: float
+    yopt: complex
+    residual_db: float
+
+    @property
+    def zopt(self):
+        return 1 / self.yopt
+
+    def factor(self, zs):
+        ys = 1 / np.asarray(zs, dtype=complex)
+        return self.fmin + self.rn / ys.real * np.abs(ys - self.yopt) ** 2
+
+
+def source_impedances(rsource, emf, source, rfin):
+    """Source impedance from the EMF to rfin, with source the node after the resistor."""
+    rsource = np.asarray(rsource, dtype=float)
+    current = (emf - source) / rsource
+    impedance = (emf - rfin) / nonzero(current, "current in the source resistor")
+    off = np.abs(impedance.real - rsource) > SOURCE_RESISTANCE_TOLERANCE * np.abs(impedance)
+    if np.any(off):
+        k = np.flatnonzero(off)[0]
+        raise MeasureError(f"source {k + 1}: the impedance reads {impedance[k].real:.6g} "
+                           f"{impedance[k].imag:+.6g}j ohm against a {rsource[k]:.6g} ohm "
+                           f"resistor; the series reactance is not lossless")
+    return impedance
+
+
+def fit_noise_parameters(zs, factors):
+    """Fmin, Rn and Yopt by least squares over source impedances zs.
+
+    F = Fmin + Rn/Gs |Ys - Yopt|^2 is linear in Rn, Fmin - 2 Rn Gopt,
+    -2 Rn Bopt and Rn |Yopt|^2 against |Ys|^2/Gs, 1, Bs/Gs and 1/Gs.
+    """
+    zs = np.asarray(zs, dtype=complex)
+    factors = np.asarray(factors, dtype=float)
+    if zs.shape != factors.shape or zs.ndim != 1:
+        raise MeasureError("give one noise factor for each source impedance")
+    if len(zs) < NOISE_FIT_LEAST_POINTS:
+        raise MeasureError(f"{len(zs)} source impedances; the noise parameters need at "
+                           f"least {NOISE_FIT_LEAST_POINTS}")
+    if not np.all(np.isfinite(zs)) or not np.all(np.isfinite(factors)):
+        raise MeasureError("a source impedance or a noise factor is not a finite number")
+    if np.any(zs.real <= 0):
+        raise MeasureError("every source impedance needs a positive real part")
+    if np.any(factors < 1):
+        raise MeasureError("a noise factor is below 1")
+
+    ys = 1 / zs
+    gs, bs = ys.real, ys.imag
+    matrix = np.column_stack([np.abs(ys) ** 2 / gs, np.ones_like(gs), bs / gs, 1 / gs])
+    scale = np.linalg.norm(matrix, axis=0)
+    scale[scale == 0] = 1
+    singular = np.linalg.svd(matrix / scale, compute_uv=False)
+    if singular[-1] < NOISE_FIT_CONDITION * singular[0]:
+        raise MeasureError("the source impedances do not tell the four noise parameters "
+                           "apart; spread them in both resistance and reactance")
+    solution = np.linalg.lstsq(matrix / scale, factors, rcond=None)[0] / scale
+    rn, offset, bs_term, magnitude_term = solution
+
+    if rn <= 0:
+        raise MeasureError(f"the fit gives a noise resistance of {rn:.4g} ohm")
+    bopt = -bs_term / (2 * rn)
+    gopt_squared = magnitude_term / rn - bopt ** 2
+    if gopt_squared <= 0:
+        raise MeasureError("the fit gives no optimum with a positive conductance")
+    gopt = math.sqrt(gopt_squared)
+    fmin = offset + 2 * rn * gopt
+    if fmin < 1:
+        raise MeasureError(f"the fit gives a least noise factor of {fmin:.4g}, below 1")
+
+    parameters = NoiseParameters(fmin=fmin, rn=rn, yopt=complex(gopt, bopt), residual_db=0.0)
+    residual = float(np.max(np.abs(10 * np.log10(parameters.factor(zs) / factors))))
+    if residual > NOISE_FIT_RESIDUAL_DB:
+        raise MeasureError(f"the noise parameters miss a point by {residual:.3g} dB, more "
+                           f"than {NOISE_FIT_RESIDUAL_DB} dB")
+    return replace(parameters, residual_db=residual)
+
+
+def noise_parameter_figures(path, freq):
+    """Noise parameters from the bench's source impedances, one row each, all at freq."""
+    data = read_wrdata(path)
+    scale = scale_of(data, path, "frequency")
+    if np.any(np.abs(scale - freq) > EDGE_TOLERANCE * freq):
+        raise MeasureError(f"{path}: every source must be run at {freq:g} Hz")
+    rsource = vector(data, path, "rsource", complex_values=False)
+    emf, source, rfin, out = (vector(data, path, name, complex_values=True)
+                              for name in ("emf", "source", "rfin", "out"))
+    onoise = vector(data, path, "onoise", complex_values=False)
+    if np.any(rsource <= 0):
+        raise MeasureError(f"{path}: a source resistor is not positive")
+
+    try:
+        zs = source_impedances(rsource, emf, source, rfin)
+        factors = noise_factor(onoise, out / nonzero(emf, "source EMF"), rsource)
+        return fit_noise_parameters(zs, factors)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 # Noise budget
@@ -509,7 +632,8 @@ def ac_figures(path, rs, freq, band, rin_band):
     }
 
 
-def noise_figures(ac_path, noise_path, rs, freq, devices_path=None, netlist_path=None):
+def noise_figures(ac_path, noise_path, rs, freq, devices_path=None, netlist_path=None,
+                  sources_path=None):
     ac = read_wrdata(ac_path)
     scale = scale_of(ac, ac_path, "frequency")
     emf = vector(ac, ac_path, "v(emf)", complex_values=True)
@@ -523,6 +647,19 @@ def noise_figures(ac_path, noise_path, rs, freq, devices_path=None, netlist_path
     result = {"nf_db": float(noise_figure_db(onoise, h, rs))}
     if devices_path is not None:
         result.update(noise_shares(devices_path, netlist_path, freq))
+    if sources_path is not None:
+        parameters = noise_parameter_figures(sources_path, freq)
+        at_rs = 10 * math.log10(parameters.factor([rs])[0])
+        if abs(at_rs - result["nf_db"]) > NOISE_FIT_RESIDUAL_DB:
+            raise MeasureError(f"{sources_path}: the noise parameters give {at_rs:.4f} dB "
+                               f"from {rs:g} ohm, the sweep {result['nf_db']:.4f} dB")
+        result.update({
+            "nf_min_db": 10 * math.log10(parameters.fmin),
+            "optimum_resistance_ohm": parameters.zopt.real,
+            "optimum_reactance_ohm": parameters.zopt.imag,
+            "noise_resistance_ohm": parameters.rn,
+            "noise_fit_residual_db": parameters.residual_db,
+        })
     return result
 
 
@@ -592,6 +729,8 @@ def parser():
                        help="noise summary with each device's term, for the blocks' shares")
     noise.add_argument("--netlist", metavar="FILE",
                        help="the cells' netlist, which tells M1, M2 and Rq apart")
+    noise.add_argument("--sources", metavar="FILE",
+                       help="one .noise point for each source impedance, for the noise parameters")
 
     stability = benches.add_parser("stability", help="Rollett K and |delta| from two AC runs")
     stability.add_argument("--port1", required=True, metavar="FILE",
@@ -622,7 +761,8 @@ def figures(args):
     if args.bench == "noise":
         if (args.devices is None) != (args.netlist is None):
             raise MeasureError("give --devices and --netlist together")
-        return noise_figures(args.ac, args.noise, args.rs, args.freq, args.devices, args.netlist)
+        return noise_figures(args.ac, args.noise, args.rs, args.freq, args.devices, args.netlist,
+                             args.sources)
     if args.bench == "stability":
         return stability_figures(args.port1, args.port2, args.z0, args.band)
     return wake_figures(args.file, args.tone, args.available, args.threshold,
