@@ -7,11 +7,15 @@
 .include seq_cosim.spice
 
 * 32 MHz clock, power-on reset and the wake request, each through its driver's resistance
+* Wake rises two clock edges after reset is released, about 18 ns ahead of the
+* next edge as it was when it rose at 300 ns. Moving any of these edges can stop
+* ngspice with a timestep too small (a wake at 81.25 ns did), so run every
+* corner after a change.
 Vclock clock_source 0 pulse(0 {vddd} 5n 1n 1n 14.625n 31.25n)
 Rclock clock_source clk 100
 Vreset reset_source 0 pwl(0 0 50n 0 51n {vddd})
 Rreset reset_source rst_n 1k
-Vwake wake_source 0 pwl(0 0 300n 0 301n {vddd})
+Vwake wake_source 0 pwl(0 0 81n 0 82n {vddd})
 Rwake wake_source wake 1k
 
 * count strap = 0, the least allowed count, so this is the shortest fast charge
@@ -34,7 +38,11 @@ Cload out 0 200f
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 20p 2.2u 0 20p
+* 20 ps steps, since 25 ps reads 0.1 dB more gain. The run ends 1.82 us after
+* the wake edge, which covers a wake-up of 1.5 us and the 100 ns final window.
+* out still rises by about 0.03 dB per 100 ns at ss_cold, so a shorter run
+* reads an earlier wake-up there.
+tran 20p 1.9u 0 20p
 wrdata wake.txt v(wake) v(en) v(out)
 .endc
 .end

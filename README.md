@@ -204,7 +204,7 @@ The project needs these tools on the machine:
 
 | command | what it does |
 |---|---|
-| `make` | netlists the cells, builds the transformer model and the sequencer, runs every bench at tt and prints the figures |
+| `make` | netlists the cells, builds the transformer model and the sequencer, runs every bench at tt, four at a time (`BENCH_JOBS=N` to change), printing each one as it starts and ends, and prints the figures |
 | `make check` | the unit tests, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `bash .ci/run` | what CI runs: installs what is missing, then `make check` |
 | `make xfmr-update` | writes a fresh transformer model over `spice/lna_xfmr.spice` after a change of its arguments |
@@ -228,6 +228,11 @@ crossings run and the two-tone run are kept out of CI; the crossings took 70
 minutes with five benches at once (`python3 -m veetra.crossings --workers 5`,
 after `make build estimated-corners`), and the two-tone run at tt and ss_cold
 took 35 minutes.
+
+In `make`, the wake bench is the longest: its 1.9 us transient at a 20 ps step
+takes about 300 s at tt, so it starts first and the other benches share the
+remaining slots. Each bench runs its mismatch samples on one core, so at most
+`BENCH_JOBS` simulators run at once.
 
 ## Files
 
