@@ -7,8 +7,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON := python3
 PYTHON_EXE ?= python3
 
-# Transformer: 5 nH primary, 1.68 nH secondary, k 0.25, tank QL 3.5
-XFMR_ARGS := --freq 2.44e9 --inductance 5n --ratio 0.579 --k 0.25 --q 10 --tank-q 3.5
+# Transformer: 5 nH primary, 2.03 nH secondary, k 0.29, tank QL 3.5
+XFMR_ARGS := --freq 2.44e9 --inductance 5n --ratio 0.637 --k 0.29 --q 10 --tank-q 3.5
 
 # The same model with the kit's metal5 tc1 on both windings, for the noise_windings bench
 XFMR_WINDING_TC1 := 3.5e-3
@@ -112,8 +112,9 @@ build/rtl/lna_seq.vvp: rtl/lna_seq.sv
 
 # One run of each bench at typical, BENCH_JOBS at once, and the table of their
 # figures. Every bench writes its own run folder, so they can share the machine.
-# The sub-make keeps going past a failed bench so that the others finish, and
-# then fails the target.
+# Each runs its mismatch samples on one core (signoff's -j 1), so BENCH_JOBS
+# also bounds the simulators running at once. The sub-make keeps going past a
+# failed bench so that the others finish, and then fails the target.
 BENCH_JOBS ?= 4
 
 # wake is the longest bench, so it starts first
@@ -134,15 +135,19 @@ benches: build
 	exit $$status
 
 .PHONY: $(BENCH_RUNS)
+
+# MAKEFLAGS is cleared for the bench, because the flow bench runs the OpenROAD
+# flow's own make, which fails under this make's -k and job server.
 $(BENCH_RUNS): bench-%:
 	@echo "bench $* started"
-	@if /usr/bin/time -f "$* %e s" -o build/bench_$*.seconds \
-	        signoff sim signoff/lna.toml $* --corner tt > build/bench_$*.log 2>&1 \
-	    && grep "^$* tt:" build/bench_$*.log > build/bench_$*.result; then \
-	    echo "bench $* done in $$(tail -1 build/bench_$*.seconds | cut -d' ' -f2-)"; \
+	@MAKEFLAGS= MFLAGS= /usr/bin/time -f "$* %e s" -o build/bench_$*.seconds \
+	    signoff sim -j 1 signoff/lna.toml $* --corner tt > build/bench_$*.log 2>&1; status=$$?; \
+	seconds=$$(tail -1 build/bench_$*.seconds | cut -d' ' -f2-); \
+	if [ $$status -eq 0 ] && grep "^$* tt:" build/bench_$*.log > build/bench_$*.result; then \
+	    echo "bench $* done in $$seconds"; \
 	else \
 	    rm -f build/bench_$*.result; \
-	    printf '%s\n%s\n' "bench $* FAILED after $$(tail -1 build/bench_$*.seconds | cut -d' ' -f2-), end of build/bench_$*.log:" \
+	    printf '%s\n%s\n' "bench $* FAILED after $$seconds (signoff exited $$status), end of build/bench_$*.log:" \
 	        "$$(tail -20 build/bench_$*.log | sed 's/^/    $*: /')"; \
 	    exit 1; \
 	fi

@@ -6,14 +6,14 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Ven en 0 {vddd}
 
-* One 2.5 um finger at 11.25 uA, so the 240 fingers of M1 copy about 2.7 mA
-Iref vdda vcas 11.25u
+* One 2.5 um finger at 22.5 uA, so the 120 fingers of M1 copy about 2.7 mA
+Iref vdda vcas 22.5u
 XMref bias bias 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116
 Rbias bias vg 100k
 
 * vcas as the bias cell makes it: an LVT diode at M2's density over the
 * bias finger, so d1 sits near M1's gate voltage
-XMcas vcas vcas bias 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.65 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 nrd=0.45 nrs=0.45
+XMcas vcas vcas bias 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.223 nrs=0.223
 Ccas_pin vcas 0 1p
 
 * Signal onto vg. rfin follows vg, so Cc carries no current and stays out

@@ -372,5 +372,36 @@ negative resistance at its gate. The sign-off's corners read K of 2.1 or more
 with the high-R estimates, and ss_cold still reads 1.8 with the low-R ones; the
 crossing's low MIM capacitance, which lowers the gate-source capacitance, tips
 it. A damping branch on rfin fixes K but costs 0.03 dB at ss_hot, which the
-noise figure does not have. The repair, a larger DC block of stacked MIM units
-to pay for the branch, is not built yet.
+noise figure did not have then. The re-sized stage below has the margin, and
+now carries a damping branch of 25 fF and 600 ohm from vg to vssa, with the
+rfin route counted. The stacked DC block was not needed.
+
+Noise figure over 5 dB once the input path was counted
+------------------------------------------------------
+
+The metal4 line from Cc's top plates to M1's gate riser, about 0.3 ohm at the
+high-R corner, had no estimate, and the route from the rfin pin to the stage
+was not in the top level. Counted, they took the noise figure at ss_hot from
+4.99 to 5.03 dB. A series ohm at the input costs about 0.09 dB there, because
+the match comes from feedback and every later block's noise is referred
+through the input loss. The line is now strapped on metal5 past the array
+with its own estimate (the Cc units' top plates sit behind it), the rfin route
+is estimated in the top level, and the stage was re-sized for noise: M1 as 120
+fingers instead of 240, which takes half its drain junction and overlap off
+d1, Cex at 15.2 um to make up the input capacitance, and the transformer at n
+0.637 and k 0.29.
+
+Stage current below its ratio with half the fingers
+---------------------------------------------------
+
+With M1 at 120 fingers the replica runs two fingers at M1's 22.5 uA each, and
+the first scratch run read 2.51 mA at tt and 2.33 mA at ss_cold, with the
+reference source's compliance at ss_cold down from 0.20 V to 0.137 V against
+our 0.15 V. M1's source drop had grown (the secondary at n 0.637 has 3.1 ohm of
+DC resistance, and half the fingers double M1's own source estimate) while the
+replica's degeneration units still matched the old drop, and the higher
+density put vb, and so the follower's gate and the iref pin, higher. The
+degeneration units went from 14 to 20 um (about 480 ohm, 120 times the source
+winding, its routes and M1's source estimate), the follower from L 0.5 to
+0.35 and its load Mfl from 1 to 0.42 um. The scratch runs then read 2.63 mA at
+tt and 0.167 V of compliance at ss_cold.

@@ -10,7 +10,7 @@ set unit_w 2.5
 set unit_l 0.15
 set unit_pitch 2.21
 set rd_w 2
-set rd_l 14
+set rd_l 20
 set mirror_w 4
 set mirror_l 2
 set mirror_pitch 2.9
@@ -19,7 +19,7 @@ set m4_l 1
 set replica_cascode_w 2.5
 set buffer_cascode_w 1.25
 set follower_w 10
-set follower_l 0.5
+set follower_l 0.35
 set follower_nf 8
 set switch_w 6
 set switch_nf 4
@@ -68,7 +68,9 @@ proc strap {x1 x2 y} {
 # channel, and on the right the Rd block under the replica row under Mf, all
 # three centred on x = $mid. The height is that of this right-hand stack with
 # 0.46 um between its rings.
-set top 35.595
+# Everything above the Rd block rises with its length
+set rise [expr {$rd_l - 14}]
+set top [expr {35.595 + $rise}]
 set res_x 32.07
 set row_x 36.5
 set rd_x 55.47
@@ -81,11 +83,11 @@ set vbs_y 6.0
 set en_y 7.0
 set enb_y 8.0
 set vg_y 9.0
-set vcas_y 20.59
-set p_y 21.54
-set d1r_y 22.14
-set vb_y 23.42
-set x_y 24.845
+set vcas_y [expr {20.59 + $rise}]
+set p_y [expr {21.54 + $rise}]
+set d1r_y [expr {22.14 + $rise}]
+set vb_y [expr {23.42 + $rise}]
+set x_y [expr {24.845 + $rise}]
 
 # Rails
 rect metal1 0 -0.585 $width 0.115
@@ -119,24 +121,29 @@ wire metal1 $g1 23.0 $g1 $vg_y 0.25
 wire metal1 $g2 23.0 $g2 $vbs_y 0.25
 wire metal1 $g2 2.0 $g2 $bsd_y 0.25
 wire metal1 $g3 23.0 $g3 $x_y 0.25
-wire metal1 $g3 2.0 $g3 $vcas_y 0.25
+wire metal1 $g3 2.0 $g3 20.59 0.25
 via $g0 $vb_y
 via $g1 $vg_y
 via $g2 $vbs_y
 via $g2 $bsd_y
 via $g3 $x_y
-via $g3 $vcas_y
+# vcas leaves its segment's lower end below the upper head, then climbs on
+# metal2 to its track
+via $g3 20.59
+wire metal2 $g3 20.59 $g3 $vcas_y 0.32
 
-# vbs up to the top plate
+# vbs up to the top plate, on metal3 over the tracks
 via $g2 24.2
-wire metal2 $g2 24.2 $g2 31.325 0.32
+via2 $g2 24.2
+wire metal3 $g2 24.2 $g2 31.325 0.34
+via2 $g2 31.325
 wire metal2 28.6 31.325 $g2 31.325 0.32
 
 # NMOS row: gate contact on top, source stripe (left) onto the vssa rail
 set nmos {nf 1 guard 1 botc 0 viagb 100}
 set x $row_x
 foreach {name w l} [list Mi1n 0.5 0.15 Mpx 0.5 0.15 Mpb 1 0.15 Mpg 1 0.15 Mps 1 0.15 \
-        Mfl 1 0.15 M4r $m4_w $m4_l M2r $replica_cascode_w 0.15] {
+        Mfl 0.42 0.15 M4r $m4_w $m4_l M2r $replica_cascode_w 0.15] {
     set type [expr {$name eq "M2r" ? "sky130_fd_pr__nfet_01v8_lvt" : "sky130_fd_pr__nfet_01v8"}]
     device $name $x 0 $type {*}$nmos w $w l $l
     set half [expr {$l / 2.0 + 0.715}]
@@ -334,27 +341,21 @@ for {set i 0} {$i < 5} {incr i} {
 }
 
 # Top edge of the units' upper heads
-set head_y 18.845
+set head_y [expr {18.845 + $rise}]
 
 # Each dummy is shorted end to end over its body, so netgen drops both
-rect metal1 [expr {$r(0) - 0.95}] 2.6 [expr {$r(0) - 0.65}] 16.8
-rect metal1 [expr {$r(4) + 0.65}] 2.6 [expr {$r(4) + 0.95}] 16.8
+rect metal1 [expr {$r(0) - 0.95}] 2.6 [expr {$r(0) - 0.65}] [expr {16.8 + $rise}]
+rect metal1 [expr {$r(4) + 0.65}] 2.6 [expr {$r(4) + 0.95}] [expr {16.8 + $rise}]
 
-# Replica row: dummy, M1ra, M9, M1rb, dummy over the Rd block. Each of the
-# three is two M1 fingers on one drain, and the dummies are one finger each.
-# At L 0.15 the kit's generator contacts the two gates on opposite sides, so
-# each left gate comes up to the vb bar on metal3.
-set row_y 20.46
+# Replica row: dummy, M1ra, M9, M1rb, dummy over the Rd block, each one M1
+# finger with its gate contacted on top
+set row_y [expr {20.46 + $rise}]
 set diff_y1 [expr {$row_y + 0.13}]
 set diff_y2 [expr {$diff_y1 + $unit_w}]
 set nmos_unit {sky130_fd_pr__nfet_01v8 guard 0 botc 0}
-foreach {name i nf} {Mdummy1 0 1 M1ra 1 2 M9 2 2 M1rb 3 2 Mdummy2 4 1} {
+foreach {name i} {Mdummy1 0 M1ra 1 M9 2 M1rb 3 Mdummy2 4} {
     set f($i) $r($i)
-    if {$nf == 1} {
-        device $name [expr {$f($i) - 0.365}] $row_y {*}$nmos_unit nf 1 w $unit_w l $unit_l
-    } else {
-        device $name [expr {$f($i) - 0.625}] [expr {$diff_y1 - 0.44}] {*}$nmos_unit nf 2 w $unit_w l $unit_l
-    }
+    device $name [expr {$f($i) - 0.365}] $row_y {*}$nmos_unit nf 1 w $unit_w l $unit_l
 }
 set ring_y1 [expr {$diff_y1 - 0.7}]
 set ring_y2 [expr {$diff_y2 + 0.785}]
@@ -373,34 +374,25 @@ foreach i {0 4} {
     strap [expr {$f($i) - 0.45}] [expr {$f($i) + 0.45}] $ring_y1
 }
 
-# Gate bar vb over the right gates, the left gates' contacts below joined to
-# it on metal3, and the bar tied up to the follower's sources
+# Gate bar vb over the gate contacts, onto the vb track, which runs up to the
+# follower's sources
 rect metal1 [expr {$f(1) - 0.37}] $pad_y1 [expr {$f(3) + 0.385}] $pad_y2
 foreach i {1 2 3} {
-    set x [expr {$f($i) - 0.24}]
-    foreach y [list [expr {$diff_y1 - 0.35}] $vb_y] {
-        via $x $y
-        via2 $x $y
-    }
-    wire metal3 $x [expr {$diff_y1 - 0.35}] $x $vb_y 0.34
+    via [expr {$f($i) - 0.24}] $vb_y
 }
 wire metal2 $g0 $vb_y $mid $vb_y 0.32
 
-# Sources: the outer stripes joined on metal2, the right one down to the
-# device's own Rd unit
-set s_y [expr {$diff_y1 + 0.35}]
+# Sources: the left stripe down to the device's own Rd unit
 foreach i {1 2 3} {
-    via [expr {$f($i) - 0.48}] $s_y
-    via [expr {$f($i) + 0.48}] $s_y
-    wire metal2 [expr {$f($i) - 0.48}] $s_y [expr {$f($i) + 0.48}] $s_y 0.32
-    rect metal1 [expr {$f($i) + 0.365}] [expr {$head_y - 0.2}] [expr {$f($i) + 0.595}] [expr {$diff_y1 + 0.035}]
+    set x [expr {$f($i) - 0.22}]
+    rect metal1 [expr {$x - 0.115}] [expr {$head_y - 0.2}] [expr {$x + 0.115}] [expr {$diff_y1 + 0.035}]
 }
 
-# Drains: d1r from M1ra and M1rb, d9 from M9 on the p track
-via $f(1) $d1r_y
-via $f(3) $d1r_y
-wire metal2 [expr {$c(M2r) + 0.65}] $d1r_y $f(3) $d1r_y 0.32
-via $f(2) $p_y
+# Drains, the right stripe: d1r from M1ra and M1rb, d9 from M9 on the p track
+via [expr {$f(1) + 0.22}] $d1r_y
+via [expr {$f(3) + 0.22}] $d1r_y
+wire metal2 [expr {$c(M2r) + 0.65}] $d1r_y [expr {$f(3) + 0.22}] $d1r_y 0.32
+via [expr {$f(2) + 0.22}] $p_y
 
 # M9c sits in the same ring, left of the dummy, and splits the p track, with p
 # on its left stripe and d9 on its right. Its gate contact is below, on the
@@ -409,30 +401,31 @@ device M9c [expr {$m9c_x - 0.365}] [expr {$p_y - 1.065}] sky130_fd_pr__nfet_01v8
 via [expr {$m9c_x - 0.22}] $p_y
 via [expr {$m9c_x + 0.22}] $p_y
 wire metal2 $drain_column(Mpp) $p_y [expr {$m9c_x - 0.25}] $p_y 0.32
-wire metal2 [expr {$m9c_x + 0.25}] $p_y $f(2) $p_y 0.32
+wire metal2 [expr {$m9c_x + 0.25}] $p_y [expr {$f(2) + 0.22}] $p_y 0.32
 via $m9c_x $vcas_y
 wire metal2 $g3 $vcas_y $m9c_x $vcas_y 0.32
 
 # Mf: gate contacts below, drains (odd stripes) up to the rail, sources
 # (even stripes) on a metal2 bar
-set mf_x [expr {$mid - 3.73}]
+set mf_pitch [expr {$follower_l + 0.29}]
+set mf_x [expr {$mid - (1.14 + $mf_pitch * $follower_nf) / 2.0}]
 set mf_y [expr {$ring_y2 + 0.46}]
 device Mf $mf_x $mf_y sky130_fd_pr__nfet_01v8_lvt w $follower_w l $follower_l nf $follower_nf guard 1 topc 0
 set source_y [expr {$mf_y + 1.5}]
 for {set k 0} {$k <= $follower_nf} {incr k} {
-    set x [expr {$mf_x + 0.57 + 0.79 * $k}]
+    set x [expr {$mf_x + 0.57 + $mf_pitch * $k}]
     if {$k % 2} {
         rect metal1 [expr {$x - 0.115}] [expr {$mf_y + 10.7}] [expr {$x + 0.115}] $top
     } else {
         via $x $source_y
     }
 }
-wire metal2 [expr {$mf_x + 0.57}] $source_y [expr {$mf_x + 0.57 + 0.79 * $follower_nf}] $source_y 0.32
+wire metal2 [expr {$mf_x + 0.57}] $source_y [expr {$mf_x + 0.57 + $mf_pitch * $follower_nf}] $source_y 0.32
 wire metal2 $mid $vb_y $mid $source_y 0.26
 
 # Gate bar x, out past the ring to the channel
 set x_end [expr {$mf_x - 0.925}]
-rect metal1 [expr {$x_end - 0.13}] [expr {$mf_y + 0.395}] [expr {$mf_x + 6.725}] [expr {$mf_y + 0.625}]
+rect metal1 [expr {$x_end - 0.13}] [expr {$mf_y + 0.395}] [expr {$mf_x + 0.405 + $mf_pitch * $follower_nf}] [expr {$mf_y + 0.625}]
 via $x_end $x_y
 
 # Channel tracks

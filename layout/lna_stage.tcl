@@ -2,7 +2,7 @@
 
 # Sizes for a re-tune
 set finger_width 2.5
-set m1_rows 8
+set m1_rows 4
 set m1_fingers 30
 set m2_finger_width 2.5
 set m2_rows 2
@@ -10,11 +10,14 @@ set m2_fingers 30
 set cc_side 28.5
 set cc_columns 3
 set cc_rows 2
-set cex_side 11
+set cex_side 15.2
 set ct_side 8
 set ccas_side 22.5
 set ccas_units 3
 set rq_length 8
+set cd_side 3.2
+set rd_length 4
+set damp_room 9.0
 set pad_size 4.5
 set src_pad_width 8
 
@@ -137,7 +140,7 @@ rect metal3 -1.5 [expr {$cc_side + 0.4}] 0 $cc_pitch_y
 # ---------------------------------------------------------------------------
 # M1: rows of fingers sharing their ring sides, the stack centred on the vg line
 
-set x0 [expr {$cc_right + 7.92}]
+set x0 [expr {$cc_right + 7.92 + $damp_room}]
 set vg_mid [expr {($vg_line_low + $vg_line_high) / 2.0}]
 set y0 [expr {$vg_mid - $m1_rows * $row_height / 2.0}]
 set m1_top [expr {$y0 + $m1_rows * $row_height}]
@@ -145,6 +148,17 @@ set m1_top [expr {$y0 + $m1_rows * $row_height}]
 for {set row 0} {$row < $m1_rows} {incr row} {
     device M1_$row $x0 [expr {$y0 + $row * $row_height}] sky130_fd_pr__nfet_01v8 \
         w $finger_width l 0.15 nf $m1_fingers viagb 100 viagt 100
+}
+
+# The generator contacts each gate at one end only, alternating. A poly bar
+# 0.075 um off the diffusion at each end joins every free end to its
+# neighbours' pads, so each gate is fed from both ends.
+set bar_x1 [expr {$x0 + 0.645}]
+set bar_x2 [expr {$x0 + 0.975 + 0.48 * ($m1_fingers - 1)}]
+for {set row 0} {$row < $m1_rows} {incr row} {
+    set y [expr {$y0 + $row * $row_height}]
+    rect poly $bar_x1 [expr {$y + 0.51}] $bar_x2 [expr {$y + 0.71}]
+    rect poly $bar_x1 [expr {$y + $finger_width + 0.86}] $bar_x2 [expr {$y + $finger_width + 1.06}]
 }
 
 # Buses beside the stack: the gate riser and a vssa line on the left, d1
@@ -166,6 +180,15 @@ set vg_stack_low [expr {$vg_line_low - 3.0}]
 set vg_stack_high [expr {$vg_line_high + 3.0}]
 stack $riser_x1 $vg_stack_low $riser_x2 $vg_stack_high 2 4
 rect metal4 0.4 $vg_line_low $riser_x2 $vg_line_high
+
+# Past the array the line carries the whole input current, so it widens to
+# 3 um and is strapped on metal5. Over the last unit's plate it stays 1.5 um,
+# since wider metal4 there meets the unit's bottom-plate contact.
+set last_strip [expr {($cc_columns - 1) * $cc_pitch_x + $cc_side - 1}]
+set strap_x1 [expr {$cc_right + 0.5}]
+set strap_low [expr {$vg_mid - 1.5}]
+set strap_high [expr {$vg_mid + 1.5}]
+stack $strap_x1 $strap_low $riser_x2 $strap_high 4 5
 
 # Body ties: every ring line onto the spine on the right and a short line
 # on the left
@@ -202,11 +225,33 @@ rect metal4 $riser_x1 [expr {$cex_top - 1.0}] $riser_x2 $vg_line_low
 
 # src: one metal3 sheet over the stack, on every src strap through via2,
 # from Cex's bottom plate up to the src pad
-set pad_y [expr {$m1_top + 2.0}]
+# The pad row stays clear of the tank's Rq and Ct however many rows M1 has
+set pad_y [expr {max($m1_top + 2.0, $vg_mid + 18.25)}]
 set pad_top [expr {$pad_y + $pad_size}]
 set sheet_x1 [expr {$x0 + 0.3}]
 set sheet_x2 [expr {$x0 + $m1_width - 0.3}]
 rect metal3 $sheet_x1 [expr {$cex_top - 0.2}] $sheet_x2 $pad_top
+
+# ---------------------------------------------------------------------------
+# Damping branch from vg to vssa in the room left of the riser: Cd's top
+# plate on the strapped vg line, its bottom plate through Rd to the left tie
+
+set cd_x [expr {$cc_right + 1.5}]
+set cd_y [expr {$vg_line_high + 2.5}]
+mim Cd $cd_x $cd_y $cd_side
+rect metal4 [expr {$cd_x + 1}] $vg_mid [expr {$cd_x + $cd_side - 1}] [expr {$cd_y + 1.0}]
+
+set rd_x [expr {$riser_x1 - 2.0}]
+set rd_y [expr {$m1_top - 6.5}]
+box [um $rd_x] [um $rd_y] [um $rd_x] [um $rd_y]
+magic::gencell sky130::sky130_fd_pr__res_generic_po Rd w 0.33 l $rd_length guard 0
+
+set plate_right [expr {$cd_x + $cd_side + 1.86}]
+rect metal3 [expr {$plate_right - 0.2}] [expr {$cd_y + 0.8}] [expr {$plate_right + 1.7}] [expr {$cd_y + 2.3}]
+stack [expr {$plate_right + 0.2}] [expr {$cd_y + 0.8}] [expr {$plate_right + 1.7}] [expr {$cd_y + 2.3}] 1 3
+rect metal1 [expr {$plate_right + 0.2}] [expr {$rd_y + 1.3}] [expr {$plate_right + 1.7}] [expr {$cd_y + 2.3}]
+rect metal1 [expr {$plate_right + 0.2}] [expr {$rd_y + 1.3}] [expr {$rd_x + 0.28}] [expr {$rd_y + 1.8}]
+rect metal1 [expr {$rd_x + 0.05}] [expr {$m1_top - 0.2}] $left_tie_x2 [expr {$m1_top + 0.115}]
 
 # ---------------------------------------------------------------------------
 # M2 beside the d1 bus, two rows: source straps on d1, drain straps out to
@@ -245,7 +290,7 @@ set top [expr {$y_m2 - 3.6}]
 set logic_y [expr {$top - 9.0}]
 
 # vssa spine: ring lines of M1 and M2 onto one metal1 line
-rect metal1 $spine_x1 [expr {$logic_y - 0.885}] $spine_x2 [expr {$m1_top + 6.5}]
+rect metal1 $spine_x1 [expr {$logic_y - 0.885}] $spine_x2 $pad_top
 for {set line 0} {$line <= $m2_rows} {incr line} {
     set y [expr {$y_m2 + $line * $m2_row_height}]
     rect metal1 $spine_x1 [expr {$y - 0.115}] [expr {$x_m2 + 1}] [expr {$y + 0.115}]
@@ -406,8 +451,7 @@ source [file join [file dirname [info script]] resistance.tcl]
 
 # Gate bars of a stack of rows on metal2, each fed from x_feed, in parallel;
 # pad rows hold half a row's fingers each
-proc gate_grid {bars x y fingers width x_feed} {
-    set finger [gate_finger $width]
+proc gate_grid {bars x y fingers finger x_feed} {
     set x1 [expr {$x + 0.62}]
     set last [expr {$x + [stripe $fingers] - 0.015}]
     set span [expr {$last - $x1}]
@@ -432,13 +476,14 @@ proc strapped_stripe {width low high} {
 
 proc m1_gate {} {
     global m1_bars x0 y0 m1_fingers m1_rows finger_width riser_x1 riser_x2 vg_mid vg_stack_low vg_stack_high
-    lassign [gate_grid $m1_bars $x0 $y0 $m1_fingers $finger_width $riser_x2] bars finger
+    set finger [gate_finger_both $finger_width [expr {0.48 / 0.2}]]
+    lassign [gate_grid $m1_bars $x0 $y0 $m1_fingers $finger $riser_x2] bars finger
     set taps {}
     foreach bar $m1_bars {lappend taps [expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}]}
     set riser [sheet metal2 [bus [expr {$riser_x2 - $riser_x1}] $vg_mid $taps]]
     set vias [stack_vias $riser_x1 $vg_stack_low $riser_x2 $vg_stack_high 2 4]
     return [list [series $bars $riser $vias] [join [list \
-        "gate: [expr {$m1_rows * $m1_fingers}] fingers of $finger_width um fed at one end, [fmt [figure poly]] x [fmt [expr {$finger_width / 0.15}]] / 3 + stub + [fmt [figure licon_poly]] + [fmt [figure mcon]] = [fmt [total $finger]] a finger;" \
+        "gate: [expr {$m1_rows * $m1_fingers}] fingers of $finger_width um fed at both ends through the poly bars, [fmt [figure poly]] x ([fmt [expr {$finger_width / 0.15}]] / 12 + 2.4 / 4) + stub + [fmt [figure licon_poly]] + [fmt [figure mcon]] = [fmt [total $finger]] a finger;" \
         "[llength $m1_bars] metal2 bars over the pad rows fed from the riser, R/3, and via1 along them, in parallel [fmt [total $bars]];" \
         "the 2 um riser from the vg line [fmt [total $riser]], its vias to metal4 [fmt [total $vias]]"]]]
 }
@@ -563,6 +608,28 @@ proc ccas_return {} {
         "metal5 along the lower edge [fmt [total $bottom]] and up to the pad [fmt [total $up]]"]]]
 }
 
+# The vg line from Cc's top plates to the riser. Each column's metal4 strip
+# joins its two units' top plates, whose metal4 spreads the current, so the
+# line's resistance is in the 1.5 um gaps between the strips, each carrying
+# the columns to its left, then the line past the last strip and the strap
+# on metal4 and metal5
+proc vg_line {} {
+    global cc_columns cc_pitch_x cc_side last_strip strap_x1 riser_x1 riser_x2 vg_line_low vg_line_high
+    set width [expr {$vg_line_high - $vg_line_low}]
+    set gap [expr {$cc_pitch_x - ($cc_side - 2)}]
+    set squares 0.0
+    for {set column 1} {$column < $cc_columns} {incr column} {
+        set squares [expr {$squares + $gap / $width * ($column / double($cc_columns)) ** 2}]
+    }
+    set gaps [sheet metal4 $squares]
+    set end [sheet metal4 [expr {($strap_x1 - $last_strip) / $width}]]
+    set length [expr {($riser_x1 + $riser_x2) / 2.0 - $strap_x1}]
+    set strap [parallel [sheet metal4 [expr {$length / 3.0}]] [sheet metal5 [expr {$length / 3.0}]]]
+    return [list [series $gaps $end $strap] [join [list \
+        "vg line: [expr {$cc_columns * 2}] Cc units in $cc_columns columns, whose top plates spread the current; the [fmt $gap] um gaps between the column strips, [fmt $width] um of metal4 weighted by current, [fmt [total $gaps]];" \
+        "the same line past the last strip [fmt [total $end]]; the [fmt $length] um strap, metal4 under metal5, to the riser [fmt [total $strap]]"]]]
+}
+
 set channel [open lna_stage.res w]
 puts $channel "# Generated by layout/lna_stage.tcl: gate, contact and route resistance that the capacitance-only extraction leaves out"
 puts $channel "# label picker net ohms (high R) tc1 low typical note"
@@ -574,6 +641,7 @@ estimate $channel m2 vcas vcas m2_gate
 estimate $channel m2 vcas d1 m2_source
 estimate $channel m2 vcas tank m2_drain
 estimate $channel ccas sky130_fd_pr__cap_mim_m3_1 vssa ccas_return
+estimate $channel cc sky130_fd_pr__cap_mim_m3_1:$cc_side vg vg_line
 close $channel
 
 writeall force lna_stage {*}[cellname list children lna_stage]

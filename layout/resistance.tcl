@@ -2,16 +2,18 @@
 
 # Each material's figure in the kit's res corners, typical, low and high (its
 # rescap parameters rp1, rm1 and so on: ohm a square, or ohm a cut for contacts
-# and vias), and the kit model's tc1. The sign-off takes a plain number for
-# each estimate, so its netlists carry the high corner's values, where the
-# noise figure is worst. A row gives the low and typical values too, for runs
+# and vias), and the kit model's tc1. For poly and its contacts the kit's
+# continuous high-R parameters (sw_rp1 55.6, sw_rcp1 229) sit above the rescap
+# corner's 53.52 and 213.88, so the high figure takes the larger. The sign-off
+# takes a plain number for each estimate, so its netlists carry the high
+# corner's values, where the noise figure is worst. A row gives the low and typical values too, for runs
 # at those corners outside the sign-off.
 array set kit_figure {
-    poly {48.2 44 53.52 0.514e-3} li {12.2 10.31 14.02 0.6045e-3}
+    poly {48.2 44 55.6 0.514e-3} li {12.2 10.31 14.02 0.6045e-3}
     metal1 {0.125 0.111 0.139 3.179e-3} metal2 {0.125 0.111 0.139 3.161e-3}
     metal3 {0.047 0.0407 0.0533 3.424e-3} metal4 {0.047 0.0407 0.0533 3.424e-3}
     metal5 {0.0285 0.02339 0.03361 3.5e-3}
-    licon_poly {145.28 61.28 213.88 1.249e-3} licon_diff {182 103.6 296.1 0.2254e-3}
+    licon_poly {145.28 61.28 229 1.249e-3} licon_diff {182 103.6 296.1 0.2254e-3}
     licon_tap {600 411 789 0.525e-3} mcon {9.3 3.91 18.61 1.067e-3}
     via1 {4.5 2.75 11.85 1.081e-3} via2 {3.41 1.373 6.623 2.366e-3}
     via3 {3.41 1.373 6.623 2.366e-3} via4 {0.38 0.1224 0.7377 1.77e-3}
@@ -127,6 +129,15 @@ proc strap {material width lead span} {
 proc gate_finger {width} {
     global gate_stub gate_pad gate_pad_run
     return [series [sheet poly [expr {$width / 0.15 / 3.0 + $gate_stub / 0.15 + $gate_pad_run / $gate_pad}]] \
+        [cut licon 1 licon_poly] [cut mcon 1]]
+}
+
+# A finger whose free end a poly bar joins to its neighbours' pads: fed from
+# both ends, R/12, with about half its current through one bar segment of
+# bar_squares, R/4. Each pad's contact still carries one finger's current.
+proc gate_finger_both {width bar_squares} {
+    global gate_stub gate_pad gate_pad_run
+    return [series [sheet poly [expr {$width / 0.15 / 12.0 + $bar_squares / 4.0 + $gate_stub / 0.15 + $gate_pad_run / $gate_pad}]] \
         [cut licon 1 licon_poly] [cut mcon 1]]
 }
 

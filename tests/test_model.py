@@ -337,6 +337,8 @@ X5 vg src sky130_fd_pr__cap_mim_m3_1 l=12 w=12
 X6 tank vdda sky130_fd_pr__cap_mim_m3_1 l=8 w=8
 X7 vcas vssa sky130_fd_pr__cap_mim_m3_1 l=22.5 w=22.5
 X8 vdda tank vssa sky130_fd_pr__res_high_po_5p73 l=8
+X9 vg damp sky130_fd_pr__cap_mim_m3_1 l=3.2 w=3.2
+X10 vssa damp sky130_fd_pr__res_generic_po w=0.33 l=4
 Rm1_vg vg vg_m1 8.24 tc1=0.000514
 Rm1_src src src_m1 1.87 tc1=0.003161
 Rm1_d1 d1 d1_m1 0.68 tc1=0.0002254
@@ -395,6 +397,15 @@ def test_bias_resistor_followed_through_its_inner_net():
     assert [line.split()[0] for line in found] == ["X13", "X14"]
 
 
+def test_damping_capacitor_stays_out_of_the_dc_block():
+    ports = model_bench.subckt_ports(STAGE_ESTIMATED, "lna_stage")
+    stage = body(STAGE_ESTIMATED, "lna_stage")
+    cc = model_bench.passive_lines(stage, "cap", ("vg", "rfin"), ports, "lna_stage", "cc")
+    cd = model_bench.passive_lines(stage, "cap", ("vg", "damp"), ports, "lna_stage", "cd")
+    assert [line.split()[0] for line in cc] == ["X0"]
+    assert [line.split()[0] for line in cd] == ["X9"]
+
+
 def test_resistor_that_never_reaches_its_far_end_fails():
     ports = model_bench.subckt_ports(BIAS, "lna_bias")
     with pytest.raises(model_bench.BenchError, match="between vg and vbs"):
@@ -418,8 +429,8 @@ def test_garbled_wiring_capacitor_fails():
 def test_transformer_read_from_the_committed_model():
     xfmr = model_bench.transformer(Path(__file__).parent.parent / "spice" / "lna_xfmr.spice")
     assert xfmr.lp == pytest.approx(5e-9)
-    assert xfmr.k == pytest.approx(0.25)
-    assert xfmr.mutual == pytest.approx(0.25 * math.sqrt(5e-9 * xfmr.ls))
+    assert xfmr.k == pytest.approx(0.29)
+    assert xfmr.mutual == pytest.approx(0.29 * math.sqrt(5e-9 * xfmr.ls))
 
 
 def test_ngspice_prints_read_as_numbers(tmp_path):

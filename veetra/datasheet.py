@@ -71,6 +71,10 @@ MODEL_FIGURES = (
 
 NOISE_FIGURES = ("nf_db",) + tuple(f"share_{block}_pct" for block in SHARE_BLOCKS)
 
+# The amplifier's noise parameters at 2.44 GHz, from the noise bench's source sweep
+NOISE_PARAMETERS = ("nf_db", "nf_min_db", "optimum_resistance_ohm", "optimum_reactance_ohm",
+                    "noise_resistance_ohm")
+
 # Currents whose spread over the corners the datasheet prints
 SPREAD_ROWS = ("stage_current", "buffer_current")
 
@@ -821,7 +825,29 @@ class Datasheet:
         for noise, model in columns:
             total += [share(noise, "nf_db"), share(model, "nf_db")]
         lines += table(header, rows + [total])
+        lines += self.noise_parameters()
         return lines
+
+    def noise_parameters(self):
+        lines = wrap(
+            "The feedback sets the input impedance, not the amplifier's noise optimum, so part "
+            "of the noise figure is the distance between the 50 ohm source and that optimum. The "
+            "noise bench fits NF_min, the optimum source impedance and the noise resistance Rn "
+            "to 16 source impedances at 2.44 GHz.")
+        rows = []
+        for corner in self.config.corner_names():
+            figures = self.attempt(self.run.figures, "noise", corner, "post.log", NOISE_PARAMETERS)
+            if not figures:
+                continue
+            reactance = figures["optimum_reactance_ohm"]
+            optimum = (f"{fmt(figures['optimum_resistance_ohm'])} {'-' if reactance < 0 else '+'} "
+                       f"j{fmt(abs(reactance))}")
+            rows.append([corner, share(figures, "nf_db"), share(figures, "nf_min_db"), optimum,
+                         share(figures, "noise_resistance_ohm")])
+        if not rows:
+            return lines + wrap("The run has no noise parameters.")
+        return lines + table(["corner", "NF from 50 ohm (dB)", "NF_min (dB)", "optimum (ohm)",
+                              "Rn (ohm)"], rows)
 
     def gain_budget(self):
         lines = heading("Gain budget", "-")
@@ -1000,8 +1026,8 @@ DIAGRAM = """
               │              │           │
      vcas ── M2 (LVT)                    M4 (vbs, 1.0 mA)
               │
- rfin ── Cc ── vg ── M1 ── src ── Ls ── vssa   Lp, Ls coupled, k = 0.25 (lna_xfmr)
-               │    Cex (vg to src)
+ rfin ── Cc ── vg ── M1 ── src ── Ls ── vssa   Lp, Ls coupled, k = 0.29 (lna_xfmr)
+          Cd, Rd    Cex (vg to src)
                R_f ══ fast-charge switch (fc)      lna_fastcharge
                │
  iref ── switch (en) ── x: replica M2r/M1r, follower ── vb, vbs; Rcas ── vcas   lna_bias

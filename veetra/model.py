@@ -1,8 +1,8 @@
 """Gain, noise figure and IIP3 of the Veetra LNA from the parameters of its blocks.
 
 The amplifier is written as its small-signal circuit at one frequency: the
-50 ohm source, Cc, the gate line with Cex and the bias resistor, M1 and M2
-as the stage, the tank (Rq, Ct and the primary), the transformer as Long's
+50 ohm source and the route from the pin to the stage, Cc, the gate line with
+Cex, the bias resistor and the damping branch, M1 and M2 as the stage, the tank (Rq, Ct and the primary), the transformer as Long's
 compact model, the source follower and the 200 fF load. Every node obeys
 Kirchhoff's current law, Y v = i, and the figures come from the transfer of
 the source and of each noise current to the output.
@@ -31,8 +31,8 @@ T0 = 290.0
 KELVIN = 273.15
 
 GROUND = "gnd"
-NODES = ("rfin", "vg", "src", "d1", "tank", "vcas", "out",
-         "pri", "sec", "sub_tank", "sub_src")
+NODES = ("pin", "rfin", "vg", "src", "d1", "tank", "vcas", "out",
+         "pri", "sec", "sub_tank", "sub_src", "damp")
 TERMINALS = ("d", "g", "s", "b")
 NOISE_BLOCKS = ("m1", "m2", "rq", "windings", "buffer", "rest", "estimates")
 
@@ -49,6 +49,8 @@ PLACEMENT = {
     "ccas": ("vcas", GROUND),
     "rq": ("tank", GROUND),
     "rf": ("vg", GROUND),
+    "cd": ("vg", "damp"),
+    "rd": ("damp", GROUND),
 }
 NODE_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
@@ -192,6 +194,9 @@ class Amplifier:
     ccas: float
     rq: float
     rf: float
+    cd: float
+    rd: float
+    route_in: float
     transformer: Transformer
     parasitics: dict = field(default_factory=dict)
     placement: dict = field(default_factory=dict)
@@ -308,11 +313,14 @@ def amplifier_network(amp, freq):
     net = Network(2 * math.pi * freq, amp.nodes)
     xfmr = amp.transformer
 
-    # Source and input loop
-    net.resistor("rfin", GROUND, amp.rs)
+    # Source, the route to the stage and the input loop
+    net.resistor("pin", GROUND, amp.rs)
+    net.resistor("pin", "rfin", amp.route_in)
     net.capacitor(*amp.at("cc"), amp.cc)
     net.capacitor(*amp.at("cex"), amp.cex)
     net.resistor(*amp.at("rf"), amp.rf)
+    net.capacitor(*amp.at("cd"), amp.cd)
+    net.resistor(*amp.at("rd"), amp.rd)
 
     # Stage and cascode gate
     for device in ("m1", "m2"):
@@ -353,7 +361,7 @@ def amplifier_network(amp, freq):
 
 def source_response(amp, freq):
     """Node voltages for a 1 V source EMF, fed as its Norton current."""
-    return amplifier_network(amp, freq).solve({"rfin": 1 / amp.rs})
+    return amplifier_network(amp, freq).solve({"pin": 1 / amp.rs})
 
 
 def gate_source(amp, voltages):
@@ -404,6 +412,8 @@ def noise_sources(amp):
         ("m4", "buffer", *channel("m4"), amp.m4.noise),
         ("rq", "rq", *amp.at("rq"), four_kt / amp.rq),
         ("rf", "rest", *amp.at("rf"), four_kt / amp.rf),
+        ("rd", "rest", *amp.at("rd"), four_kt / amp.rd),
+        ("route_in", "rest", "pin", "rfin", four_kt / amp.route_in),
         ("rp", "windings", "pri", "tank", four_kt / xfmr.rp),
         ("rs", "windings", "sec", "src", four_kt / xfmr.rs),
         ("rsub_p", "windings", "sub_tank", GROUND, four_kt / xfmr.rsub_p),
@@ -423,7 +433,7 @@ def noise_terms(amp):
     source).
     """
     net = amplifier_network(amp, amp.freq)
-    reference = abs(net.solve({"rfin": 1.0})["out"]) ** 2 * 4 * BOLTZMANN * T0 / amp.rs
+    reference = abs(net.solve({"pin": 1.0})["out"]) ** 2 * 4 * BOLTZMANN * T0 / amp.rs
     if reference == 0:
         raise ModelError("the source does not reach the output")
     terms = {}
@@ -513,7 +523,7 @@ def third_order_product(amp, device):
 
     net = amplifier_network(amp, amp.freq)
     along = net.solve(channel)
-    a_gs = net.between(net.solve({"rfin": 1 / amp.rs}), gate, source)
+    a_gs = net.between(net.solve({"pin": 1 / amp.rs}), gate, source)
     gm3_eff = effective_gm3(gm2, gm3, vgs_along_channel(SPACING), vgs_along_channel(2 * amp.freq))
     return along["out"] * gm3_eff * abs(a_gs) ** 2 * a_gs
 
@@ -533,7 +543,7 @@ def iip3_dbm(amp, devices=NONLINEAR):
 # Parameters file
 
 TRANSISTOR_NAMES = ("m1", "m2", "m3", "m4")
-PASSIVE_NAMES = ("cc", "cex", "ct", "ccas", "rq", "rf")
+PASSIVE_NAMES = ("cc", "cex", "ct", "ccas", "rq", "rf", "cd", "rd", "route_in")
 TRANSFORMER_NAMES = tuple(item.name for item in fields(Transformer))
 SCALAR_NAMES = ("freq", "temp_c", "rs", "load", "m1_gm2", "m1_gm3", "m3_gm2", "m3_gm3")
 SIGNED_NAMES = ("temp_c", "m1_gm2", "m1_gm3", "m3_gm2", "m3_gm3")

@@ -12,6 +12,7 @@ resistors, measured in the fixture at the corner's temperature.
 
 import dataclasses
 import math
+from collections import Counter
 import os
 import re
 import sys
@@ -70,21 +71,26 @@ PASSIVES = {
     "ccas": ("lna_stage", "cap", ("vcas", "vssa")),
     "rq": ("lna_stage", "res", ("tank", "vdda")),
     "rf": ("lna_bias", "res", ("vg", "vb")),
+    "cd": ("lna_stage", "cap", ("vg", "damp")),
+    "rd": ("lna_stage", "res", ("damp", "vssa")),
 }
 
 # Routes of the top level in series with each winding, which the model adds to
 # the winding's own resistance
 ROUTES = {"rr_tank": "rp", "rr_supply": "rp", "rr_src": "rs", "rr_return": "rs"}
 
+# The route from the rfin pin to the stage, between the model's source and rfin
+INPUT_ROUTE = "rr_rfin"
+
 # Model node of each cell net; every other net is an AC ground to the model
 CELL_NODES = {
     "lna_stage": {"rfin": "rfin", "vg": "vg", "src": "src", "d1": "d1",
-                  "tank": "tank", "vcas": "vcas"},
+                  "tank": "tank", "vcas": "vcas", "damp": "damp"},
     "lna_buffer": {"tank": "tank", "out": "out"},
     "lna_bias": {"vg": "vg"},
     "lna_fastcharge": {"vg": "vg"},
 }
-CORE_NODES = {"tank": "tank", "src": "src", "vg": "vg", "out": "out"}
+CORE_NODES = {"tank": "tank", "src": "src", "vg": "vg", "out": "out", "rfin_stage": "rfin"}
 INSTANCES = {"lna_stage": "xstage", "lna_bias": "xbias", "lna_fastcharge": "xfastcharge",
              "lna_buffer": "xbuffer"}
 
@@ -219,8 +225,19 @@ def passive_lines(body, kind, ends, ports, cell, name, bases=None):
                     if other != second:
                         reached.add(other)
                         frontier.append(other)
-    found = [line for line, pair in devices if line in found
+    found = [(line, pair) for line, pair in devices if line in found
              and set(pair) <= reached | {second}]
+
+    # A branch off the chain that ends in a net of its own (a damping
+    # capacitor to a resistor of another kind, say) is not part of it
+    while True:
+        ends = Counter(net for _, pair in found for net in set(pair))
+        kept = [(line, pair) for line, pair in found
+                if all(net in (first, second) or ends[net] > 1 for net in pair)]
+        if len(kept) == len(found):
+            break
+        found = kept
+    found = [line for line, _ in found]
     if not any(second in pair for line, pair in devices if line in found):
         raise BenchError(f"{cell} has no {kind} that reads as {name} between {first} and {second}")
     return found
@@ -293,22 +310,30 @@ def transformer(path):
     return Transformer(**values)
 
 
-def routed(xfmr, path, core, temp_c):
-    """The transformer with the top level's routes added to its windings at the corner's temperature.
+def route_values(path, core, temp_c):
+    """Each route of the top level at the corner's temperature.
 
     ngspice prints each route's value at its nominal temperature, and the
     line in lna_core gives its tc1.
     """
     values = {name.split(".")[-1].split("[")[0]: float(np.real(value))
               for name, value in read_prints(path).items()}
-    added = {"rp": 0.0, "rs": 0.0}
-    for name, winding in ROUTES.items():
+    result = {}
+    for name in (*ROUTES, INPUT_ROUTE):
         line = next((line for line in core if line.split()[0].lower() == name), None)
         if line is None or name not in values:
             raise BenchError(f"lna_core has no route {name} that ngspice printed")
         tc1 = next((parse_value(field.split("=", 1)[1]) for field in line.split()[4:]
                     if field.lower().startswith("tc1=")), 0.0)
-        added[winding] += values[name] * (1 + tc1 * (temp_c - NOMINAL_C))
+        result[name] = values[name] * (1 + tc1 * (temp_c - NOMINAL_C))
+    return result
+
+
+def routed(xfmr, routes):
+    """The transformer with the top level's routes added to its windings."""
+    added = {"rp": 0.0, "rs": 0.0}
+    for name, winding in ROUTES.items():
+        added[winding] += routes[name]
     return dataclasses.replace(xfmr, rp=xfmr.rp + added["rp"], rs=xfmr.rs + added["rs"])
 
 
@@ -363,7 +388,8 @@ def amplifier_deck(header, netlist, root, operating=OPERATING_NETS,
         "op",
         *lets,
         f"print {saves} > operating_point.txt",
-        "print " + " ".join(f"@r.xdut.xcore.{name}[resistance]" for name in ROUTES) + " > routes.txt",
+        "print " + " ".join(f"@r.xdut.xcore.{name}[resistance]" for name in (*ROUTES, INPUT_ROUTE))
+        + " > routes.txt",
         f"ac lin 1 {FREQ} {FREQ}",
         f"wrdata amplifier_ac.txt v(emf) v(rfin) v({vgs[0]}) v({vgs[1]}) v(xdut.xcore.tank) v(out)",
         f"noise v(out) Vsource lin 1 {FREQ} {FREQ} 1",
@@ -635,9 +661,10 @@ def bench(root):
     resistors = estimate_elements(fixture, y, omega, temp_c)
     core = core_lines(root / "spice" / "lna.spice")
 
+    routes = route_values(folder / "routes.txt", core, temp_c)
     amp = Amplifier(freq=FREQ, temp_c=temp_c, rs=RS, load=LOAD, **devices, **nonlinear,
-                    **passives, transformer=routed(transformer(root / "spice" / "lna_xfmr.spice"),
-                                                   folder / "routes.txt", core, temp_c),
+                    **passives, route_in=routes[INPUT_ROUTE],
+                    transformer=routed(transformer(root / "spice" / "lna_xfmr.spice"), routes),
                     parasitics=wiring({name: cell.body for name, cell in cells.items()}, core),
                     placement=fixture.placement, estimates=resistors)
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")

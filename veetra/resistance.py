@@ -226,7 +226,8 @@ def insert(text, rows, cell, origin="netlist", title=None):
     """The netlist with each row's resistor in place, as text.
 
     A row picks every transistor whose gate is on its picker net, or every
-    instance of the device its picker names. Their terminals on the row's net
+    instance of the device its picker names, or with MODEL:W only those of
+    width W (um). Their terminals on the row's net
     move to net_label, and the resistor joins net_label to net.
     """
     lines, start, end, devices, nets, names = cell_body(text, cell, origin)
@@ -236,7 +237,14 @@ def insert(text, rows, cell, origin="netlist", title=None):
 
     for row in rows:
         where = f"row {row.label} {row.picker} {row.net} (line {row.line})"
-        if row.picker in models:
+        model, _, width = row.picker.partition(":")
+        if width and model in models:
+            picked = [device for device in devices
+                      if device.model == model and same_width(lines[device.line], width)]
+            kind = f"device {model} of width {width}"
+            if not picked:
+                raise ResistanceError(f"{where}: no {model} in {cell} has w={width}")
+        elif row.picker in models:
             picked = [device for device in devices if device.model == row.picker]
             kind = f"device {row.picker}"
         else:
@@ -282,6 +290,18 @@ def insert(text, rows, cell, origin="netlist", title=None):
         else:
             output.append(line)
     return "\n".join(output) + "\n"
+
+
+def same_width(line, width):
+    """Whether an instance line's w= parameter is width, in um."""
+    for field in line.split():
+        name, _, value = field.partition("=")
+        if name.lower() == "w":
+            try:
+                return abs(parse_value(value) - parse_value(width)) < 1e-6
+            except ValueError:
+                return False
+    return False
 
 
 def relabel(line, device):

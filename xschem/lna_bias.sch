@@ -11,22 +11,24 @@ in power-down, so the reference source
 draws nothing; wide, so it drops little
 of the source's compliance.} 200 -180 0 0 0.25 0.25 {}
 T {Replica stack at a ratio of 60. M1r is
-M1ra and M1rb, each two 2.5 um M1 fingers
-on one drain over its own degeneration
+M1ra and M1rb, each one 2.5 um M1 finger
+at M1's 22.5 uA over its own degeneration
 unit, so it sees M1's source drop and the
 copy holds over corners. M2r is half an
 M2 finger and LVT like M2. As a diode it
 sets x, and the cascode gates take vcas
 from x, so d1 follows d1r.} -160 380 0 0 0.25 0.25 {}
-T {Follower closing the diode loop. LVT
-and 80 um wide for the source's
-compliance at ss_cold.} 560 -20 0 0 0.25 0.25 {}
+T {Follower closing the diode loop. LVT,
+80 um wide and L 0.35 for the source's
+compliance at ss_cold, where M1r's
+density puts vb higher.} 560 -20 0 0 0.25 0.25 {}
 T {Follower load, a few uA. Its current
-need not match anything.} 700 170 0 0 0.25 0.25 {}
+need not match anything. Narrow, so the
+follower runs low and leaves headroom.} 700 170 0 0 0.25 0.25 {}
 T {Gate line filter, about 40 kohm.
 About 280 ns with the 7 pF gate node.} 900 -20 0 0 0.25 0.25 {}
-T {Buffer bias. M9 is drawn as M1ra, over
-one unit, so it runs at half M1r. M9c
+T {Buffer bias. M9 is drawn as M1ra, one
+finger over one unit, so it runs at half M1r. M9c
 is LVT like M2r, so d9 tracks d1r. Half
 of iref goes into the 1:1 LVT mirror,
 long so that the unequal drain voltages
@@ -200,9 +202,9 @@ C {devices/lab_pin.sym} 210 20 0 0 {name=l14 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 270 70 0 1 {name=l15 sig_type=std_logic lab=d1r}
 C {devices/lab_pin.sym} 300 20 0 1 {name=l16 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=M1ra
-W=5
+W=2.5
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -218,7 +220,7 @@ C {devices/lab_pin.sym} 270 250 0 1 {name=l19 sig_type=std_logic lab=s1ra}
 C {devices/lab_pin.sym} 300 200 0 1 {name=l20 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=Mf
 W=80
-L=0.5
+L=0.35
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -234,7 +236,7 @@ C {devices/lab_pin.sym} 560 -100 0 0 {name=l22 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 620 -50 0 1 {name=l23 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 650 -100 0 1 {name=l24 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=Mfl
-W=1
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -293,9 +295,9 @@ C {devices/lab_pin.sym} 1560 -260 0 0 {name=l41 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 1620 -310 0 1 {name=l42 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1650 -260 0 1 {name=l43 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 20 0 0 {name=M9
-W=5
+W=2.5
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -441,22 +443,23 @@ C {devices/lab_pin.sym} 1620 570 0 1 {name=l75 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1650 520 0 1 {name=l76 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_generic_po.sym} 420 200 0 0 {name=Rd1ra
 W=2
-L=14
+L=20
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l90 sig_type=std_logic lab=s1ra}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l91 sig_type=std_logic lab=vssa}
-T {Degeneration units, about 337 ohm (7 squares).
+T {Degeneration units, about 480 ohm (10 squares).
 Each is 120 times the source winding's DC
-resistance with its route, and two serve M1r.
+resistance with its routes and M1's own source
+resistance, and two serve M1r.
 One unit for each device holds M9's resistor
 at exactly twice M1r's at every corner. Series
 strips did not, since the kit's resistor heads
 and body move apart over the corners.} 440 360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_generic_po.sym} 1420 120 0 0 {name=Rd9
 W=2
-L=14
+L=20
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -464,9 +467,9 @@ C {devices/lab_pin.sym} 1420 90 0 1 {name=l92 sig_type=std_logic lab=s9}
 C {devices/lab_pin.sym} 1420 150 0 1 {name=l93 sig_type=std_logic lab=vssa}
 
 C {sky130_fd_pr/nfet_01v8.sym} 250 380 0 0 {name=M1rb
-W=5
+W=2.5
 L=0.15
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -482,7 +485,7 @@ C {devices/lab_pin.sym} 270 430 0 1 {name=l102 sig_type=std_logic lab=s1rb}
 C {devices/lab_pin.sym} 300 380 0 1 {name=l103 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_generic_po.sym} 420 300 0 0 {name=Rd1rb
 W=2
-L=14
+L=20
 model=res_generic_po
 spiceprefix=X
 mult=1}

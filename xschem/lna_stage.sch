@@ -10,14 +10,17 @@ Its reactance adds to the input loop, so
 it is large. Bottom plate on rfin: the
 plate's substrate capacitance loads the
 50 ohm side, not the gate.} -200 180 0 0 0.25 0.25 {}
-T {Gate-source MIM, 0.25 pF. With Cgs it
-sets C_in, which centres the match
+T {Gate-source MIM, 0.5 pF. It makes up
+the input capacitance that M1's narrower
+width no longer gives, without M1's drain
+junction on d1, and centres the match
 between ss_cold and ff_hot.} 170 380 0 0 0.25 0.25 {}
-T {Input device, 240 fingers of 2.5 um,
-each fed at one end, so the gate poly
-and contacts come to about 2 ohm. The
-replica in lna_bias is four fingers,
-in the same width bin.} 380 180 0 0 0.25 0.25 {}
+T {Input device, 120 fingers of 2.5 um at
+22.5 uA each. Half the width of a gm-first
+design halves the drain junction and
+overlap on d1, which set M2's noise, and
+Cex takes over the input capacitance.
+The replica in lna_bias is two fingers.} 380 180 0 0 0.25 0.25 {}
 T {Cascode, LVT like M2r, whose diode
 sets vcas, so d1 tracks d1r. 60
 fingers of 2.5 um keep its gate
@@ -76,13 +79,13 @@ C {devices/iopin.sym} -440 80 0 0 {name=p8 lab=vssa sim_pinnumber=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 100 0 0 {name=Cc model=cap_mim_m3_1 W=28.5 L=28.5 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} -150 50 0 1 {name=l1 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -150 150 0 1 {name=l2 sig_type=std_logic lab=rfin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=Cex model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=Cex model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 250 0 1 {name=l5 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 250 350 0 1 {name=l6 sig_type=std_logic lab=src}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M1
-W=600
+W=300
 L=0.15
-nf=240
+nf=120
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -179,3 +182,20 @@ C {devices/lab_pin.sym} 300 800 0 1 {name=l39 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 710 0 0 {name=Ccas model=cap_mim_m3_1 W=22.5 L=22.5 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 560 660 0 1 {name=l40 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 560 760 0 1 {name=l41 sig_type=std_logic lab=vssa}
+T {Damping branch, about 25 fF and 600 ohm.
+Above the secondary's self-resonance M1's
+source is capacitive and the gate shows a
+small negative resistance near 8 GHz at
+low R and C. The branch adds about 1 ohm
+there and costs 0.05 dB at 2.44 GHz.} -200 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -150 560 0 0 {name=Cd model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -150 530 0 1 {name=l42 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} -150 590 0 1 {name=l43 sig_type=std_logic lab=damp}
+C {sky130_fd_pr/res_generic_po.sym} -10 580 0 0 {name=Rd
+W=0.33
+L=4
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -10 550 0 1 {name=l44 sig_type=std_logic lab=damp}
+C {devices/lab_pin.sym} -10 610 0 1 {name=l45 sig_type=std_logic lab=vssa}
