@@ -11,11 +11,14 @@ set unit_l 0.15
 set unit_pitch 2.21
 set rd_w 2
 set rd_l 20
-set mirror_w 4
-set mirror_l 2
-set mirror_pitch 2.9
+set m7_w 6
+set m8_w 6.15
+set mirror_l 3
+set mirror_pitch 3.9
 set m4_w 1.3
 set m4_l 1
+set ladder_stages 5
+set ladder_fingers 6
 set replica_cascode_w 2.5
 set buffer_cascode_w 1.25
 set follower_w 10
@@ -64,10 +67,10 @@ proc strap {x1 x2 y} {
 
 # Floorplan: the vssa ring line at y = 0 and the vdda ring line at y = $top.
 # From the left: Cbs, the Rf, Rbs and Rcas segments, a row of small NMOS under
-# a row of PMOS with the routing channel between them, the M7/M8 block over the
-# channel, and on the right the Rd block under the replica row under Mf, all
-# three centred on x = $mid. The height is that of this right-hand stack with
-# 0.46 um between its rings.
+# a row of PMOS with the routing channel between them, the Rd block under the
+# replica row under Mf, all three centred on x = $mid, and last the buffer
+# mirror's column, M7 and M8 over the M4r ladder. The height is that of the
+# Rd, replica and Mf stack with 0.46 um between its rings.
 # Everything above the Rd block rises with its length
 set rise [expr {$rd_l - 14}]
 set top [expr {35.595 + $rise}]
@@ -75,7 +78,7 @@ set res_x 32.07
 set row_x 36.5
 set rd_x 55.47
 set mid [expr {$rd_x + 5.985}]
-set width 67.54
+set width 85.6
 
 # Channel tracks on metal2
 set bsd_y 5.0
@@ -143,7 +146,7 @@ wire metal2 28.6 31.325 $g2 31.325 0.32
 set nmos {nf 1 guard 1 botc 0 viagb 100}
 set x $row_x
 foreach {name w l} [list Mi1n 0.5 0.15 Mpx 0.5 0.15 Mpb 1 0.15 Mpg 1 0.15 Mps 1 0.15 \
-        Mfl 0.42 0.15 M4r $m4_w $m4_l M2r $replica_cascode_w 0.15] {
+        Mfl 0.42 0.15 M2r $replica_cascode_w 0.15] {
     set type [expr {$name eq "M2r" ? "sky130_fd_pr__nfet_01v8_lvt" : "sky130_fd_pr__nfet_01v8"}]
     device $name $x 0 $type {*}$nmos w $w l $l
     set half [expr {$l / 2.0 + 0.715}]
@@ -183,8 +186,8 @@ foreach {name drain_y} [list Mpx $x_y Mpb $vb_y Mpg $vg_y Mps $vbs_y] {
     drain_up $name $drain_y
 }
 
-# Diodes Mfl and M4r: drain stripe joined to the gate contact
-foreach {name y2} [list Mfl $vb_y M4r $bsd_y] {
+# Diode Mfl: drain stripe joined to the gate contact
+foreach {name y2} [list Mfl $vb_y] {
     set right [expr {$c($name) + $s($name)}]
     set pad [expr {$gate($name) - 0.115}]
     rect metal1 [expr {$right - 0.115}] [expr {$pad - 0.26}] [expr {$right + 0.115}] [expr {$pad + 0.23}]
@@ -269,23 +272,32 @@ via2 $x_drop $x_y
 
 # M7 and M8: two rows of four fingers, M7 M8 M8 M7 over M8 M7 M7 M8, in one
 # n-tap ring. Each device has two fingers at a row end, so no dummies are
-# needed. Every source is on the left, and the two gate rows meet on the p bar.
-set m7_x0 46.715
-set upper_y [expr {$top - 4.975}]
-set lower_y [expr {$upper_y - 5.0}]
+# needed. Every source is on the left, and the two gate rows meet on the p
+# bar. M8's fingers are taller than M7's by the ladder's trim, so the upper
+# row is aligned on its gate contacts and the lower row on its tops.
+set m7_x0 71.215
+set edge [expr {$mirror_l / 2.0 + 0.145}]
+set upper_y [expr {$top - $m8_w - 0.975}]
 set pmos_unit {sky130_fd_pr__pfet_01v8_lvt nf 1 guard 0}
 set upper_row {M7a M8a M8b M7b}
 set lower_row {M8c M7c M7d M8d}
-set edge [expr {$mirror_l / 2.0 + 0.145}]
 for {set k 0} {$k < 4} {incr k} {
     set fx($k) [expr {$m7_x0 + $k * $mirror_pitch}]
     set x [expr {$fx($k) - $mirror_l / 2.0 - 0.47}]
-    device [lindex $upper_row $k] $x $upper_y {*}$pmos_unit topc 0 w $mirror_w l $mirror_l
-    device [lindex $lower_row $k] $x $lower_y {*}$pmos_unit topc 1 botc 0 w $mirror_w l $mirror_l
+    foreach row {upper lower} {
+        set name [lindex [set ${row}_row] $k]
+        set w [expr {[string match M7* $name] ? $m7_w : $m8_w}]
+        set finger_w($name) $w
+        if {$row eq "upper"} {
+            device $name $x $upper_y {*}$pmos_unit topc 0 w $w l $mirror_l
+        } else {
+            device $name $x [expr {$upper_y - 1.0 - $w}] {*}$pmos_unit topc 1 botc 0 w $w l $mirror_l
+        }
+    }
 }
 set ring_x1 [expr {$fx(0) - $edge - 0.57}]
 set ring_x2 [expr {$fx(3) + $edge + 0.57}]
-set mirror_y1 [expr {$upper_y - 5.115}]
+set mirror_y1 [expr {$upper_y - 1.115 - $m8_w}]
 ring nsubdiff nsubdiffcont $ring_x1 $mirror_y1 $ring_x2 $top
 strap [expr {$fx(0) - 1.3}] [expr {$fx(3) + 1.3}] $top
 rect nwell [expr {$ring_x1 - 0.265}] [expr {$mirror_y1 - 0.265}] [expr {$ring_x2 + 0.265}] [expr {$top + 0.265}]
@@ -294,14 +306,16 @@ rect nwell [expr {$ring_x1 - 0.265}] [expr {$mirror_y1 - 0.265}] [expr {$ring_x2
 # upper sources on metal2
 for {set k 0} {$k < 4} {incr k} {
     set x [expr {$fx($k) - $edge}]
-    rect metal1 [expr {$x - 0.115}] [expr {$upper_y + 4.4}] [expr {$x + 0.115}] $top
+    set w $finger_w([lindex $upper_row $k])
+    rect metal1 [expr {$x - 0.115}] [expr {$upper_y + $w + 0.4}] [expr {$x + 0.115}] $top
     via $x [expr {$upper_y - 0.95}]
     via $x [expr {$upper_y + 0.76}]
     wire metal2 $x [expr {$upper_y - 0.95}] $x [expr {$upper_y + 0.76}] 0.26
 }
 
 # Gate bar p between the rows, with the M7 drains joined to it
-rect metal1 [expr {$fx(0) - 0.98}] [expr {$upper_y - 0.485}] [expr {$fx(3) + $edge + 0.115}] [expr {$upper_y + 0.295}]
+set bar_x1 [expr {$fx(0) - $mirror_l / 2.0 + 0.02}]
+rect metal1 $bar_x1 [expr {$upper_y - 0.485}] [expr {$fx(3) + $edge + 0.115}] [expr {$upper_y + 0.295}]
 foreach k {0 3} {
     set x [expr {$fx($k) + $edge}]
     rect metal1 [expr {$x - 0.115}] $upper_y [expr {$x + 0.115}] [expr {$upper_y + 0.6}]
@@ -310,15 +324,20 @@ foreach k {1 2} {
     set x [expr {$fx($k) + $edge}]
     rect metal1 [expr {$x - 0.115}] [expr {$upper_y - 0.8}] [expr {$x + 0.115}] $upper_y
 }
-set p_x $fx(2)
-via $p_x [expr {$upper_y - 0.095}]
-via2 $p_x [expr {$upper_y - 0.095}]
-wire metal3 $p_x [expr {$upper_y - 0.095}] $p_x $p_y 0.34
-via2 $p_x $p_y
+
+# p comes over Mf on metal3 from the channel's p track
+set p_bar_y [expr {$upper_y - 0.095}]
+set p_in_x [expr {$bar_x1 + 0.5}]
+set p_drop_x 53.0
+via $p_in_x $p_bar_y
+via2 $p_in_x $p_bar_y
+via2 $p_drop_x $p_y
+wire metal3 $p_drop_x $p_y $p_drop_x $p_bar_y 0.34
+wire metal3 $p_drop_x $p_bar_y $p_in_x $p_bar_y 0.34
 
 # M8 drains: a bsd bar on metal2 in each row, the two joined over M8a's drain
-set bsd_upper_y [expr {$upper_y + 2.5}]
-set bsd_lower_y [expr {$upper_y - 2.7}]
+set bsd_upper_y [expr {$upper_y + 0.5 + $m7_w / 2.0}]
+set bsd_lower_y [expr {$upper_y - 0.7 - $m7_w / 2.0}]
 foreach k {1 2} {
     via [expr {$fx($k) + $edge}] $bsd_upper_y
 }
@@ -328,10 +347,58 @@ foreach k {0 3} {
 wire metal2 [expr {$fx(1) + $edge}] $bsd_upper_y [expr {$fx(2) + $edge}] $bsd_upper_y 0.32
 wire metal2 [expr {$fx(0) + $edge}] $bsd_lower_y [expr {$fx(3) + $edge}] $bsd_lower_y 0.32
 wire metal2 [expr {$fx(1) + $edge}] $bsd_lower_y [expr {$fx(1) + $edge}] $bsd_upper_y 0.32
+
+# M4r: five stages of six M4 fingers in series, one generator row each, the
+# rows sharing their tap lines. Within a row the stage's lower node takes one
+# set of stripes and its upper node the other, and the next row swaps them, so
+# each node runs straight up on metal2 from one row to the next. Every gate
+# bar and the top stage's drains go left to a metal2 riser, which bsd reaches
+# from the M8 bar above and from the channel's track.
 set bsd_x [expr {$fx(0) + $edge}]
+set ladder_x [expr {$bsd_x + 0.7}]
+set ladder_pitch [expr {$m4_l + 0.29}]
+set ladder_height 2.56
+set ladder_top [expr {($ladder_stages - 1) * $ladder_height}]
+for {set row 0} {$row < $ladder_stages} {incr row} {
+    set y [expr {$row * $ladder_height}]
+    device M4r_$row $ladder_x $y sky130_fd_pr__nfet_01v8 w $m4_w l $m4_l nf $ladder_fingers \
+        guard 1 botc 0 viagb 100 viagt 100
+    rect metal1 [expr {$bsd_x - 0.13}] [expr {$y + 1.935}] [expr {$ladder_x + 0.735 + $ladder_pitch * ($ladder_fingers - 1) + 0.96}] [expr {$y + 2.165}]
+    via $bsd_x [expr {$y + 2.05}]
+    set lower_x {}
+    set upper_x {}
+    for {set stripe 0} {$stripe <= $ladder_fingers} {incr stripe} {
+        set x [expr {$ladder_x + 0.57 + $stripe * $ladder_pitch}]
+        if {($stripe + $row) % 2 == 0} {
+            lappend lower_x $x
+            if {$row == 0} {
+                rect locali [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.5}]
+            } else {
+                via $x [expr {$y + 0.75}]
+            }
+        } else {
+            lappend upper_x $x
+            via $x [expr {$y + 1.5}]
+            if {$row < $ladder_stages - 1} {
+                wire metal2 $x [expr {$y + 1.5}] $x [expr {$y + $ladder_height + 0.75}] 0.26
+            }
+        }
+    }
+
+    # Each node's stripes joined across the row, the lower node low and the
+    # upper one high
+    if {$row > 0} {
+        wire metal2 [lindex $lower_x 0] [expr {$y + 0.75}] [lindex $lower_x end] [expr {$y + 0.75}] 0.26
+    }
+    if {$row < $ladder_stages - 1} {
+        wire metal2 [lindex $upper_x 0] [expr {$y + 1.5}] [lindex $upper_x end] [expr {$y + 1.5}] 0.26
+    }
+}
+wire metal2 $bsd_x [expr {$ladder_top + 1.5}] [expr {$ladder_x + 0.57 + ($ladder_fingers - 1) * $ladder_pitch}] [expr {$ladder_top + 1.5}] 0.32
+wire metal2 $bsd_x 2.05 $bsd_x [expr {$ladder_top + 2.05}] 0.32
 via2 $bsd_x $bsd_lower_y
-wire metal3 $bsd_x $bsd_lower_y $bsd_x $bsd_y 0.34
-via2 $bsd_x $bsd_y
+via2 $bsd_x [expr {$ladder_top + 2.05}]
+wire metal3 $bsd_x $bsd_lower_y $bsd_x [expr {$ladder_top + 2.05}] 0.34
 
 # Rd block: dummy, Rd1ra, Rd9, Rd1rb, dummy, every bottom end on the rail
 device Rd $rd_x 0 sky130_fd_pr__res_generic_po w $rd_w l $rd_l nx 5 guard 1 viagb 100
@@ -429,7 +496,7 @@ rect metal1 [expr {$x_end - 0.13}] [expr {$mf_y + 0.395}] [expr {$mf_x + 0.405 +
 via $x_end $x_y
 
 # Channel tracks
-wire metal2 $g2 $bsd_y $c(M4r) $bsd_y 0.32
+wire metal2 $g2 $bsd_y $bsd_x $bsd_y 0.32
 wire metal2 $g2 $vbs_y [expr {$c(Mps) + 0.65}] $vbs_y 0.32
 wire metal2 $c(Mi1n) $en_y $pmos_centre(Mpp) $en_y 0.32
 wire metal2 [expr {$c(Mi1n) + 0.65}] $enb_y $c(Mps) $enb_y 0.32

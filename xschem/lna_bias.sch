@@ -29,15 +29,38 @@ T {Gate line filter, about 40 kohm.
 About 280 ns with the 7 pF gate node.} 900 -20 0 0 0.25 0.25 {}
 T {Buffer bias. M9 is drawn as M1ra, one
 finger over one unit, so it runs at half M1r. M9c
-is LVT like M2r, so d9 tracks d1r. Half
-of iref goes into the 1:1 LVT mirror,
+is LVT like M2r, so d9 tracks d1r. M9's
+current goes through the LVT mirror,
 long so that the unequal drain voltages
-of M7 and M8 matter little, then into
-the diode M4r.} 1260 180 0 0 0.25 0.25 {}
-T {One M4 finger (1.3 um, L 1).
-M4 has 45, about 0.9 mA at tt. L 1
-keeps the copy steady against out's
-level.} 1560 100 0 0 0.25 0.25 {}
+of M7 and M8 matter little, into the
+diode stack M4r.
+M9's match: A_VT 3.356 mV um for nfet_01v8,
+times the model's geometry factor 1.73 at
+2.5 x 0.15 um, gives 5.81 / sqrt(0.375) =
+9.5 mV, and at gm/I = 10.3 /V, 9.8 % of the
+buffer current. Only an M1 finger at M1's
+density tracks the replica over the corners
+(an L 1 M9 gave 1.25 mA at ss_cold), so its
+area is its 22.5 uA over that density. M1r's
+two fingers (6.7 mV) move vb, and M9 with it,
+by 6.9 %. M9c: 5.456 / sqrt(0.19) = 12.6 mV,
+at 0.06 %/mV through M9's drain, 0.7 %.} 1260 180 0 0 0.25 0.25 {}
+T {Matching: sigma of Vt = A_VT / sqrt(W L) for one device,
+and sigma of I/I = gm/I x sigma of Vt.
+M7 and M8: four 6 x 3 um LVT fingers each, W/L 8 as
+before, so p keeps its headroom at ss_cold. The kit's
+A_VT for pfet_01v8_lvt is 10.89 mV um: 10.89 / sqrt(72)
+= 1.28 mV a device, and at gm/I = 5.6 /V, 0.72 % of the
+buffer current each (1.1 % with 4 x 2 um fingers).
+M8's fingers are 6.15 um, which brings the buffer back
+to 0.99 mA with the M4r stack.} 1260 -520 0 0 0.25 0.25 {}
+T {M4r: five stages in series, each six fingers
+of M4's 1.3 x 1 um unit. A_VT 3.356 mV um times
+the geometry factor 1.27 at 1.3 x 1 um gives
+3.74 mV a finger, 0.68 mV for the 30. At gm/I =
+4.9 /V that is 0.34 % of the buffer current (one
+finger gave 1.8 %). L 1 keeps the copy steady
+against out's level.} 1800 220 0 0 0.25 0.25 {}
 T {vbs filter, about 20 kohm and 1.8 pF.
 Keeps the mirror noise off M4.} 1860 120 0 0 0.25 0.25 {}
 T {Power-down. Every gate line and the follower gate go to ground,
@@ -82,6 +105,26 @@ N 1560 -260 1580 -260 {lab=p}
 N 1620 -310 1620 -290 {lab=vdda}
 N 1620 -260 1650 -260 {lab=vdda}
 N 1320 -30 1320 -10 {lab=d9}
+N 1740 -30 1740 -10 {lab=bsd}
+N 1680 20 1700 20 {lab=bsd}
+N 1740 50 1740 70 {lab=ladder4}
+N 1740 20 1770 20 {lab=vssa}
+N 1740 70 1740 90 {lab=ladder4}
+N 1680 120 1700 120 {lab=bsd}
+N 1740 150 1740 170 {lab=ladder3}
+N 1740 120 1770 120 {lab=vssa}
+N 1740 170 1740 190 {lab=ladder3}
+N 1680 220 1700 220 {lab=bsd}
+N 1740 250 1740 270 {lab=ladder2}
+N 1740 220 1770 220 {lab=vssa}
+N 1740 270 1740 290 {lab=ladder2}
+N 1680 320 1700 320 {lab=bsd}
+N 1740 350 1740 370 {lab=ladder1}
+N 1740 320 1770 320 {lab=vssa}
+N 1740 370 1740 390 {lab=ladder1}
+N 1680 420 1700 420 {lab=bsd}
+N 1740 450 1740 470 {lab=vssa}
+N 1740 420 1770 420 {lab=vssa}
 N 1320 -170 1320 -150 {lab=p}
 N 1260 -120 1280 -120 {lab=vcas}
 N 1320 -90 1320 -70 {lab=d9}
@@ -89,10 +132,6 @@ N 1320 -120 1350 -120 {lab=vssa}
 N 1260 20 1280 20 {lab=vb}
 N 1320 50 1320 70 {lab=s9}
 N 1320 20 1350 20 {lab=vssa}
-N 1620 -30 1620 -10 {lab=bsd}
-N 1560 20 1580 20 {lab=bsd}
-N 1620 50 1620 70 {lab=vssa}
-N 1620 20 1650 20 {lab=vssa}
 N 1900 -70 1900 -50 {lab=bsd}
 N 1900 -150 1900 -130 {lab=vbs}
 N 1860 -100 1880 -100 {lab=vssa}
@@ -261,8 +300,8 @@ C {devices/lab_pin.sym} 960 -50 0 1 {name=l29 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 960 -150 0 1 {name=l30 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 920 -100 0 0 {name=l31 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -260 0 0 {name=M7
-W=16
-L=2
+W=24
+L=3
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -278,8 +317,8 @@ C {devices/lab_pin.sym} 1260 -260 0 0 {name=l37 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 1320 -310 0 1 {name=l38 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1350 -260 0 1 {name=l39 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -260 0 0 {name=M8
-W=16
-L=2
+W=24.6
+L=3
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -328,10 +367,10 @@ C {devices/lab_pin.sym} 1320 -170 0 1 {name=l96 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 1260 -120 0 0 {name=l97 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l98 sig_type=std_logic lab=d9}
 C {devices/lab_pin.sym} 1350 -120 0 1 {name=l99 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 20 0 0 {name=M4r
-W=1.3
+C {sky130_fd_pr/nfet_01v8.sym} 1720 20 0 0 {name=M4r5
+W=7.8
 L=1
-nf=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -341,10 +380,74 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l48 sig_type=std_logic lab=bsd}
-C {devices/lab_pin.sym} 1560 20 0 0 {name=l49 sig_type=std_logic lab=bsd}
-C {devices/lab_pin.sym} 1620 70 0 1 {name=l50 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1650 20 0 1 {name=l51 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 120 0 0 {name=M4r4
+W=7.8
+L=1
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 220 0 0 {name=M4r3
+W=7.8
+L=1
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 320 0 0 {name=M4r2
+W=7.8
+L=1
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 420 0 0 {name=M4r1
+W=7.8
+L=1
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -30 0 1 {name=l120 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 1680 20 0 0 {name=l121 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 1770 20 0 1 {name=l122 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1740 70 0 1 {name=l123 sig_type=std_logic lab=ladder4}
+C {devices/lab_pin.sym} 1680 120 0 0 {name=l124 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 1770 120 0 1 {name=l125 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1740 170 0 1 {name=l126 sig_type=std_logic lab=ladder3}
+C {devices/lab_pin.sym} 1680 220 0 0 {name=l127 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 1770 220 0 1 {name=l128 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1740 270 0 1 {name=l129 sig_type=std_logic lab=ladder2}
+C {devices/lab_pin.sym} 1680 320 0 0 {name=l130 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 1770 320 0 1 {name=l131 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1740 370 0 1 {name=l132 sig_type=std_logic lab=ladder1}
+C {devices/lab_pin.sym} 1680 420 0 0 {name=l133 sig_type=std_logic lab=bsd}
+C {devices/lab_pin.sym} 1770 420 0 1 {name=l134 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1740 470 0 1 {name=l135 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -100 0 0 {name=Rbs
 L=20
 model=res_high_po_0p35

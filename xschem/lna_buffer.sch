@@ -13,12 +13,17 @@ with 5 um fingers). gm about 16.5 mS at
 1.0 mA gives about 8 GHz of bandwidth
 into that load.} 160 -120 0 0 0.25 0.25 {}
 T {Current sink, 46 fingers of 1.3 um at
-L 1 like M4r: about 1.0 mA at tt and
-1.06 mA at ff_hot, inside the 1.1 mA
-budget. The follower sets the intercept,
-which rises with this current.
-Its area is small enough that its drain
-adds little to out.} 160 140 0 0 0.25 0.25 {}
+L 1, the unit of M4r's stack: about
+1.0 mA at tt and 1.06 mA at ff_hot,
+inside the 1.1 mA budget. The follower
+sets the intercept, which rises with
+this current. Its area is small enough
+that its drain adds little to out.
+Match: A_VT 3.356 mV um for nfet_01v8,
+times the model's geometry factor 1.27
+at 1.3 x 1 um, gives 3.74 mV a finger
+and 0.55 mV for the 46; at gm/I =
+4.9 /V, 0.27 % of the buffer current.} 160 140 0 0 0.25 0.25 {}
 N 20 -150 20 -130 {lab=vdda}
 N -40 -100 -20 -100 {lab=tank}
 N 20 -70 20 -50 {lab=out}

@@ -20,8 +20,8 @@ packets at a low duty cycle.
               │              │           │
      vcas ── M2 (LVT)                    M4 (vbs, 1.0 mA)
               │
- rfin ── Cc ── vg ── M1 ── src ── Ls ── vssa   Lp, Ls coupled, k = 0.25 (lna_xfmr)
-               │    Cex (vg to src)
+ rfin ── Cc ── vg ── M1 ── src ── Ls ── vssa   Lp, Ls coupled, k = 0.29 (lna_xfmr)
+          Cd, Rd    Cex (vg to src)
                R_f ══ fast-charge switch (fc)      lna_fastcharge
                │
  iref ── switch (en) ── x: replica M2r/M1r, follower ── vb, vbs; Rcas ── vcas   lna_bias
@@ -125,18 +125,25 @@ build` extracts each cell with `signoff extract` and inserts the rows with
 `veetra.resistance` into `build/estimated/CELL.spice`, which every
 configuration simulates as the cell's extracted netlist. Each row moves the
 devices' terminals on one net to a node of their own behind an ideal resistor
-with its material's tc1. For example, `m1 vg vg 2.90` puts M1's 240 gates 2.90
-ohm behind vg. The routes between the cells and to the transformer's windings
-are estimated in `spice/lna.spice` beside their wire capacitors, as 100 um of
-metal5, 20 um wide.
+with its material's tc1. For example, `m1 vg vg 3.89` puts M1's 120 gates 3.89
+ohm behind vg, and `cc sky130_fd_pr__cap_mim_m3_1:28.5 vg 0.297` puts the six
+Cc units' top plates behind the vg line. The routes between the cells, from
+the rfin pin to the stage and to the transformer's windings are estimated in
+`spice/lna.spice` beside their wire capacitors, as 100 um of metal5, 20 um
+wide.
 
 | cell | row | high R | typical |
 |---|---|---|---|
-| lna_stage | M1's gate: 240 fingers of 2.5 um fed at one end, bars, riser | 2.90 ohm | 2.31 ohm |
-| lna_stage | M1's source: stripes, the metal3 sheet, the pad's vias | 0.59 ohm | 0.35 ohm |
-| lna_stage | M1's body: nine ring lines to the spine and metal5 | 3.12 ohm | 2.36 ohm |
-| lna_stage | M2's gate: 60 fingers of 2.5 um and the route to Ccas | 11.4 ohm | 9.30 ohm |
-| lna_buffer | M3's gate: 64 fingers of 2.5 um and the tank bars | 11.0 ohm | 9.02 ohm |
+| lna_stage | M1's gate: 120 fingers of 2.5 um fed at both ends, bars, riser | 3.89 ohm | 2.82 ohm |
+| lna_stage | the vg line from Cc's top plates to the riser | 0.30 ohm | 0.26 ohm |
+| lna_stage | M1's source: stripes, the metal3 sheet, the pad's vias | 1.02 ohm | 0.60 ohm |
+| lna_stage | M1's body: five ring lines to the spine and metal5 | 5.54 ohm | 4.18 ohm |
+| lna_stage | M2's gate: 60 fingers of 2.5 um and the route to Ccas | 11.9 ohm | 9.30 ohm |
+| lna_buffer | M3's gate: 64 fingers of 2.5 um and the tank bars | 11.4 ohm | 9.02 ohm |
+
+The high-R figures of poly and its contacts are the kit's continuous
+parameters (55.6 ohm a square, 229 ohm a contact), which sit above its rescap
+corner's 53.5 and 214.
 
 At ss_hot the estimates take 10.8 % of the noise the amplifier adds (`signoff sim signoff/lna.toml noise --corner ss_hot`). Magic's own resistance
 extraction (`parasitics = "rc"` in a scratch configuration) was used as a check
@@ -260,9 +267,14 @@ winding Q to both inductances, their series losses and a geometry estimate,
 and writes the compact model of Section IV.B. Below the tank's resonance the
 input resistance is about ωT·n·Lp·(n − 0.6·k·QL), so the tool refuses a
 product of k and the tank's loaded Q above n/0.6. The model in
-`spice/lna_xfmr.spice` is built with 5 nH, ratio 0.579 (1.68 nH), k = 0.25,
-Q = 10 and a tank Q of 3.5 (k·QL = 0.88 against 0.97), and the sign-off holds
-it equal to a fresh build.
+`spice/lna_xfmr.spice` is built with 5 nH, ratio 0.637 (2.03 nH), k = 0.29,
+Q = 10 and a tank Q of 3.5 (k·QL = 1.02 against 1.06), and the sign-off holds
+it equal to a fresh build. The windings of that model keep their Q of 10 at
+every temperature, as the specification has it. `spice/lna_xfmr_tc.spice` is
+the same model with the kit's metal5 tc1 (3.5e-3) on both windings, so their
+Q falls to about 8.3 at 85 C; the `noise_windings` bench runs the amplifier
+on it at ss_hot for our own row nf_winding_tc (at most 5 dB). `make
+xfmr-update` writes both.
 
 ## Model
 
