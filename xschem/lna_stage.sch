@@ -29,8 +29,8 @@ T {Tank trim, 0.13 pF of about 0.85 pF.
 The transformer, M2 drain, M3 gate and
 wiring make up the rest.} 680 -240 0 0 0.25 0.25 {}
 T {De-Q resistor across the tank.
-Holds QL at about 3.5, so k*QL = 0.88
-stays under n/0.6 = 0.97.} 1000 -240 0 0 0.25 0.25 {}
+Holds QL at about 3.5, so k*QL = 1.02
+stays under n/0.6 = 1.06.} 1000 -240 0 0 0.25 0.25 {}
 T {en receiver on vdda} -140 880 0 0 0.25 0.25 {}
 T {vcas pull-down for power-down.
 vcas comes from the bias replica.} 210 880 0 0 0.25 0.25 {}
@@ -182,12 +182,13 @@ C {devices/lab_pin.sym} 300 800 0 1 {name=l39 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 710 0 0 {name=Ccas model=cap_mim_m3_1 W=22.5 L=22.5 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 560 660 0 1 {name=l40 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 560 760 0 1 {name=l41 sig_type=std_logic lab=vssa}
-T {Damping branch, about 25 fF and 600 ohm.
+T {Damping branch, about 22 fF and 700 ohm.
 Above the secondary's self-resonance M1's
 source is capacitive and the gate shows a
 small negative resistance near 8 GHz at
-low R and C. The branch adds about 1 ohm
-there and costs 0.05 dB at 2.44 GHz.} -200 420 0 0 0.25 0.25 {}
+low R and C. The branch lifts Re Z_in there
+by about 0.4 ohm and costs 0.05 dB at
+2.44 GHz.} -200 420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 560 0 0 {name=Cd model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -150 530 0 1 {name=l42 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -150 590 0 1 {name=l43 sig_type=std_logic lab=damp}

@@ -43,72 +43,92 @@ in `build/bench_seconds.txt`.
 
 | figure | tt | worst corner | margin | limit | bench |
 |---|---|---|---|---|---|
-| gain from the available voltage, 2.44 GHz | 19.2 dB | 17.6 dB (ff_hot) | 5.6 dB | at least 12 dB | ac |
-| worst S11, 2.40 to 2.48 GHz | -14.4 dB | -10.3 dB (ff_hot) | 3.3 dB | at most -7 dB | ac |
-| the same under 20 mismatch seeds, ss_cold and ff_hot | | -9.8 dB (ff_hot) | 0.8 dB to our -9 dB | at most -7 dB | ac |
-| noise figure, 2.44 GHz | 3.89 dB | 4.99 dB (ss_hot) | 0.01 dB | at most 5 dB, stretch 3.5 dB | noise |
-| least Rollett K, 0.1 to 10 GHz | 2.67 | 2.12 (ss_cold) | 1.12 | at least 1 | stability |
+| gain from the available voltage, 2.44 GHz | 19.1 dB | 17.6 dB (ff_hot) | 5.6 dB | at least 12 dB | ac |
+| worst S11, 2.40 to 2.48 GHz | -15.0 dB | -10.3 dB (ff_hot) | 3.3 dB | at most -7 dB | ac |
+| the same under 20 mismatch seeds, ss_cold and ff_hot | | -9.6 dB (ff_hot) | 0.6 dB to our -9 dB | at most -7 dB | ac |
+| least Re Z_in, 0.5 to 6 GHz | 10.1 ohm | 8.8 ohm (ff_cold) | 8.8 ohm | above 0 ohm, stretch 20 ohm | ac |
+| noise figure, 2.44 GHz | 3.82 dB | 4.77 dB (ss_hot) | 0.23 dB | at most 5 dB, stretch 3.5 dB | noise |
+| NF_min and optimum source impedance, printed | 2.88 dB, 37 + j48 ohm | 3.85 dB, 36 + j43 ohm (ss_hot) | | | noise |
+| the same with the windings' metal tc | | 4.96 dB (ss_hot) | 0.04 dB | our own 5 dB | noise_windings |
+| least Rollett K, 0.1 to 10 GHz | 2.15 | 1.69 (ss_cold) | 0.69 | at least 1 | stability |
 | largest abs(delta), 0.1 to 10 GHz | 0.45 | 0.52 (ff_cold) | 0.48 | at most 1 | stability |
-| analog supply current | 3.69 mA | | 4.31 mA | at most 8 mA at tt | supply |
-| power-down current | 0.007 uA | 0.077 uA (ff_hot) | 0.92 uA | at most 1 uA | supply |
-| stage current | 2.61 mA | 2.75 mA (ff_hot), least 2.47 mA (ss_cold) | 0.05 mA | budget 2.8 mA | supply |
-| the same under 20 seeds at ff_hot, printed | | 2.89 mA (5 of 20 seeds over) | -0.09 mA | budget 2.8 mA | supply |
-| buffer current | 0.99 mA | 1.06 mA (ff_hot), least 0.90 mA (ss_cold) | 0.04 mA | budget 1.1 mA | supply |
-| the same under 20 seeds at ff_hot, printed | | 1.27 mA (9 of 20 seeds over) | -0.17 mA | budget 1.1 mA | supply |
-| bias current, with the reference | 0.091 mA | 0.095 mA (ff_hot) | 0.005 mA | budget 0.1 mA | supply |
-| vdda less the iref pin, 45 uA | 0.53 V | 0.20 V (ss_cold) | 0.05 V | at least 0.15 V | supply |
-| wake-up from the wake edge, count = 0 | 0.34 us | 0.50 us (ss_cold) | 1.00 us | at most 1.5 us, stretch 0.5 us | wake |
-| gain after wake-up, transient | 19.3 dB | 17.7 dB (ff_hot) | 5.7 dB | at least 12 dB | wake |
-| bias loop phase margin, fc low and high | 108 deg | 108 deg (ss_hot) | 63 deg | at least 45 deg | loop |
-| IIP3 from the model | -9.6 dBm | -12.9 dBm (ss_cold) | 2.1 dB | at least -15 dBm | model |
-| the same under 20 mismatch seeds, ss_cold | | -15.01 dBm (one of 20 seeds below -15) | -0.01 dB | printed | model |
-| model NF less transistor NF | 0.010 dB | 0.011 dB (ss_hot) | 0.49 dB | at most 0.5 dB | model |
-| input 1 dB compression point, printed | -18.5 dBm | -21.0 dBm (ss_cold) | 4.0 dB | at least -25 dBm | compression |
+| analog supply current | 3.71 mA | | 4.29 mA | at most 8 mA at tt | supply |
+| power-down current | 0.007 uA | 0.070 uA (ff_hot) | 0.93 uA | at most 1 uA | supply |
+| stage current | 2.63 mA | 2.73 mA (ff_hot), least 2.49 mA (ss_cold) | 0.07 mA | budget 2.8 mA | supply |
+| its spread under 20 seeds at tt | 6.8 % | | -1.8 % | our own 5 % | supply |
+| the same under 20 seeds at ff_hot, printed | | 3.21 mA (10 of 20 seeds over) | -0.41 mA | budget 2.8 mA | supply |
+| buffer current | 0.99 mA | 1.05 mA (ff_hot), least 0.91 mA (ss_cold) | 0.05 mA | budget 1.1 mA | supply |
+| its spread under 20 seeds at tt | 9.5 % | | -4.5 % | our own 5 % | supply |
+| the same under 20 seeds at ff_hot, printed | | 1.27 mA (7 of 20 seeds over) | -0.17 mA | budget 1.1 mA | supply |
+| bias current, with the reference | 0.091 mA | 0.096 mA (ff_hot) | 0.004 mA | budget 0.1 mA | supply |
+| vdda less the iref pin, 45 uA | 0.48 V | 0.17 V (ss_cold) | 0.02 V | at least 0.15 V | supply |
+| wake-up from the wake edge, count = 0 | 0.35 us | 0.57 us (ss_cold) | 0.93 us | at most 1.5 us, stretch 0.5 us | wake |
+| gain after wake-up, transient | 19.3 dB | 17.8 dB (ff_hot) | 5.8 dB | at least 12 dB | wake |
+| bias loop phase margin, fc low and high | 107 deg | 106 deg (ff_cold) | 61 deg | at least 45 deg | loop |
+| IIP3 from the model | -9.5 dBm | -12.8 dBm (ss_cold) | 2.2 dB | at least -15 dBm | model |
+| the same under 20 mismatch seeds, ss_cold | | -15.21 dBm (one of 20 seeds below -15) | -0.21 dB | printed | model |
+| model NF less transistor NF | 0.009 dB | 0.010 dB (ss_cold) | 0.49 dB | at most 0.5 dB | model |
+| input 1 dB compression point, printed | -18.5 dBm | -20.8 dBm (ss_cold) | 4.2 dB | at least -25 dBm | compression |
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | sequencer |
 | setup and hold slack, slow corner, 5 % derate | 4.18 ns, 0.65 ns | | | at least 0 | flow |
 | setup and hold slack, fast corner, 5 % derate | 4.76 ns, 0.13 ns | | | at least 0 | flow |
 | route violations | 0 | | | 0 | flow |
 
 Every binding row of the specification is met at the five corners, with the
-noise figure 0.01 dB inside its 5 dB at ss_hot. The locked mismatch rows (20
-fixed seeds at tt) read gain of 18.7 dB or more and S11 of -13.5 dB or better.
-The datasheet (`doc/datasheet.rst`) gives every row at every corner, the
-spread of the block currents over the corners (largest over least, 1.11 for
-the stage and 1.17 for the buffer), out's level in power-down, the model's
-figures and the noise and gain budgets.
+noise figure 0.23 dB inside its 5 dB at ss_hot once the vg line and the route
+from the rfin pin are counted with every other estimate. The locked mismatch
+rows (20 fixed seeds at tt) read gain of 18.7 dB or more and S11 of -13.7 dB or
+better. The datasheet (`doc/datasheet.rst`) gives every row at every corner,
+the spread of the block currents over the corners, out's level in power-down,
+the model's figures and the noise and gain budgets, with the amplifier's noise
+parameters at every corner.
+
+The feedback sets the input impedance and leaves the amplifier's noise
+optimum where M1's input capacitance and the secondary put it, near 36 + j43
+ohm at ss_hot, so the noise figure from 50 ohm sits about 0.9 dB above NF_min.
+The stage was re-sized for the noise it can reach instead: M1 as 120 fingers
+at the same current takes half its drain junction and overlap off the
+cascode node, Cex (15.2 um) makes up the input capacitance, and the
+transformer moved to n 0.637 and k 0.29 to re-centre the match. Each gate is
+fed from both ends by a poly bar along its row, and a damping branch from vg
+holds the input's resistance positive near 8 GHz at low R and C. The sweeps
+behind these choices, with each design's noise figure at ss_hot and Rollett K
+at ss_cold_rcl, are in `doc/attempts/nf_margin_*.rst`.
 
 At the crossings of the ranges (`make crossings`, `doc/crossings.rst`), with
-the resistance estimates at each crossing's res corner, the noise figure is
-met everywhere (4.98 dB at ss_hot_rcl). Rollett K is not: at ss_cold_rcl, slow
-transistors at -40 C with low R and C, it reads -7.7 at 8.3 GHz, where the
-input is almost lossless and M1's capacitive source gives a small negative
-resistance. A damping branch on rfin that the kit can draw costs more noise
-figure than the 0.01 dB margin. The planned repair, a DC block doubled by
-stacked MIM units with that branch, read K 2.9 and 4.92 dB at ss_hot in
-scratch runs but is not built; the miss stays in `signoff/pending`
-(crossing_stability) with three recorded attempts.
+the resistance estimates at each crossing's res corner, every row of the
+specification holds: the noise figure reads 4.76 dB at ss_hot_rcl, the least
+Rollett K 1.63 at ss_cold_hv, and at ss_cold_rcl, where K read -7.7 at 8.3 GHz
+before the re-size, it reads 2.42 with the damping branch. The least Re Z_in
+from 0.5 to 6 GHz is 7.4 ohm (ss_cold_rcl) or more at every crossing. The run
+took 40 minutes with five benches at once.
 
 Our own targets that are missed are listed in `signoff/pending`. The noise
-figure is 0.49 dB short of the 0.5 dB margin we hold it to; three attempts at
-it, made with the resistance counted, are in `doc/attempts/`. Under mismatch
-the stage and buffer currents spread by 4.9 % and 11.7 % (sigma over mean, 20
-seeds at tt), so at ff_hot some seeds pass their budgets. The buffer's spread
-moves the intercept too, and one of 20 seeds at ss_cold reads 0.01 dB under
--15 dBm. The replica M1r most likely sets the stage's spread, and the buffer
-chain's smallest devices, M9 and M4r, the rest of the buffer's; the seeds were
-not split by device.
+figure is 0.27 dB short of the 0.5 dB margin we hold it to; three attempts on
+the re-sized stage are in `doc/attempts/`. Under mismatch the stage and buffer
+currents spread by 6.8 % and 9.5 % (sigma over mean, 20 seeds at tt), against
+our 5 %, so at ff_hot many seeds pass their budgets. The seeds were split by
+device: the replica M1r sets most of the stage's spread, and M9, which copies
+it into the buffer chain, most of the buffer's. Both must be M1's own fingers
+at M1's current density to track over the corners, so their area follows from
+the 45 uA reference, and halving M1 at the same current halved it. The buffer
+chain's mirrors were sized by area, which helped little; three attempts are
+recorded for the spread rows. The buffer's spread moves the intercept too,
+and one of 20 seeds at ss_cold reads 0.21 dB under -15 dBm.
 
-The bias holds the currents to 11 % (stage) and 17 % (buffer) over the corners
-from a fixed 45 uA. About 5 % of each is the bench's reference source, a pfet
-mirror that has 0.20 V at ss_cold and there delivers 43 uA; the rest is M1's
-short channel, whose current follows its drain voltage: M2's drain sits at
-vdda and M2r's at the replica's node, so at ff_hot d1 sits 65 mV above d1r.
+The bias holds the currents to 9 % (stage) and 17 % (buffer) over the corners
+from a fixed 45 uA. Part of it is the bench's reference source, a pfet mirror
+that has 0.17 V at ss_cold; the rest is M1's short channel, whose current
+follows its drain voltage.
 
 The wake bench co-simulates the sequencer in Icarus with count = 0, the least
 allowed setting, which gives the sequencer's eight-cycle floor, so its figure
-includes the synchroniser's 81 ns and 250 ns of fast charge. The two-tone
-transients at tt and ss_cold and their comparison with the model are in
-`doc/linearity.rst`.
+includes the synchroniser's 81 ns and 250 ns of fast charge. The wake-up at
+ss_cold reads 0.57 us, over the 0.5 us stretch row, against 0.50 us on the
+earlier 240-finger stage; the split of that change between the stage and the
+bias was not measured. The two-tone transients at tt and ss_cold and their
+comparison with the model (`doc/linearity.rst`) were run on the earlier stage
+and not again on this one.
 
 ## Gate, contact and route resistance
 
@@ -145,10 +165,12 @@ The high-R figures of poly and its contacts are the kit's continuous
 parameters (55.6 ohm a square, 229 ohm a contact), which sit above its rescap
 corner's 53.5 and 214.
 
-At ss_hot the estimates take 10.8 % of the noise the amplifier adds (`signoff sim signoff/lna.toml noise --corner ss_hot`). Magic's own resistance
+At ss_hot the estimates take 9.5 % of the noise the amplifier adds (`signoff
+sim signoff/lna.toml noise --corner ss_hot`). Magic's own resistance
 extraction (`parasitics = "rc"` in a scratch configuration) was used as a check
-of the arithmetic: it gives 11.4 ohm for M3's gate against the row's 11.0, once
-its half-channel lumping of the poly is allowed for.
+of the arithmetic: it gave 11.4 ohm for M3's gate against the row's 11.0 at
+the rescap deck's poly figures, once its half-channel lumping of the poly is
+allowed for.
 
 ## Reference current and supplies
 
@@ -174,18 +196,18 @@ loads in `spice/lna.spice`.
 
 | cell | size | own row, worst of tt, ss_cold, ff_hot | what is matched and where the resistance goes |
 |---|---|---|---|
-| lna_stage | 236.9 x 59.9 um | M1's gm at least 41 mS: 35.6 mS (ff_hot), missed, pending | M1 in eight rows of 30 fingers of 2.5 um, its gate on metal2 bars from a 2 um riser, every ring line strapped to the vssa spine and a metal5 return, src on one metal3 sheet; M2 (LVT) in two rows under a metal3 vcas sheet; Ccas beside the tank; tank, src, vdda and vssa on metal5 pads |
-| lna_bias | 67.7 x 36.8 um | vdda less iref at least 0.15 V: 0.191 V (ss_cold) | M1ra, M9 and M1rb as two of M1's 2.5 um fingers each, in one row with dummies, each over its own resistor unit; M7 and M8 common-centroid in two rows; M4r as one M4 finger |
+| lna_stage | 245.9 x 59.9 um | M1's gm at least 41 mS: 30.8 mS (ff_hot), missed, pending | M1 in four rows of 30 fingers of 2.5 um, each row's gates joined at both ends by poly bars, on metal2 bars from a 2 um riser, every ring line strapped to the vssa spine and a metal5 return, src on one metal3 sheet; the vg line strapped on metal5 past Cc, with the damping branch (Cd, Rd) beside it; M2 (LVT) in two rows under a metal3 vcas sheet; Ccas beside the tank; tank, src, vdda and vssa on metal5 pads |
+| lna_bias | 85.6 x 42.8 um | vdda less iref at least 0.15 V: 0.159 V (ss_cold) | M1ra, M9 and M1rb as one of M1's 2.5 um fingers each, in one row with dummies, each over its own resistor unit; M7 and M8 as four 6 x 3 um fingers each, common-centroid in two rows; M4r as a five-stage stack of M4's own fingers |
 | lna_fastcharge | 10.8 x 16.5 um | switch resistance at most 5 kohm: 4.62 kohm (ss_cold) | |
 | lna_buffer | 32.9 x 10.4 um | follower gain into 200 fF at least -2.8 dB: -1.81 dB (ss_cold) | M3 as 64 fingers of 2.5 um; M4 as 46 fingers like M4r; out kept off vdda and vbs (34 fF of wiring) |
 
-The stage's own gm row was met before only because M1 then ran with its drain
-0.2 to 0.4 V higher than its bias finger. With the cascode biased from the
-replica, M1 has 40.6 mS of its own at ff_hot (2.82 mA in the cell bench), and
-the cascode passes 88 % of it to the tank at 2.44 GHz, so the row reads 35.6
-mS. More fingers, the full 2.8 mA budget and a higher cascode gate were each
-tried and reach 38.2 mS together (`doc/attempts/stage_gm_*.rst`). The row
-stays in `signoff/pending` with its figure.
+The stage's own gm row was set for M1 as 240 fingers. With the cascode biased
+from the replica that M1 read 35.6 mS at ff_hot, and more fingers, the full
+2.8 mA budget and a higher cascode gate reached 38.2 mS together
+(`doc/attempts/stage_gm_*.rst`). M1 is now half as wide at the same current,
+which trades gm for the drain capacitance on d1 and the input match's noise
+(`doc/attempts/nf_margin_input_width.rst`), so the row reads 30.8 mS at
+ff_hot and stays in `signoff/pending` with its figure.
 
 ![lna_stage](doc/layout/lna_stage.png)
 
@@ -214,7 +236,7 @@ The project needs these tools on the machine:
 | `make` | netlists the cells, builds the transformer model and the sequencer, runs every bench at tt, four at a time (`BENCH_JOBS=N` to change), printing each one as it starts and ends, and prints the figures |
 | `make check` | the unit tests, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `bash .ci/run` | what CI runs: installs what is missing, then `make check` |
-| `make xfmr-update` | writes a fresh transformer model over `spice/lna_xfmr.spice` after a change of its arguments |
+| `make xfmr-update` | writes fresh transformer models over `spice/lna_xfmr.spice` and `spice/lna_xfmr_tc.spice` after a change of their arguments |
 | `make layout` | runs each cell's Magic script into `build/layout/` (part of every build) |
 | `make estimated` | extracts each drawn cell and writes `build/estimated/CELL.spice` with its resistance estimates (part of every build) |
 | `make pictures` | redraws the layout pictures in `doc/layout/` |
@@ -231,7 +253,7 @@ On this machine `bash .ci/run` on a clean clone with an empty HOME took 731 s
 (12.2 minutes) of wall time, most of it the amplifier's `signoff run` (612 s
 for its rows at five corners, with the mismatch samples, the five wake
 transients, the model bench and the OpenROAD flow run in parallel). The
-crossings run and the two-tone run are kept out of CI; the crossings took 70
+crossings run and the two-tone run are kept out of CI; the crossings took 40
 minutes with five benches at once (`python3 -m veetra.crossings --workers 5`,
 after `make build estimated-corners`), and the two-tone run at tt and ss_cold
 took 35 minutes.
