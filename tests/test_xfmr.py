@@ -207,14 +207,16 @@ def test_written_model_is_reproducible(tmp_path):
     assert out.read_bytes() == first
 
 
-def test_model_in_ngspice(tmp_path):
-    """Winding impedance and dot polarity at 100 MHz, where the shunt parasitics are negligible."""
+def primary_driven(tmp_path, *args, temperature=None):
+    """v(p1) and v(s1) at 100 MHz with 1 A into the primary and the secondary open, as
+    real and imaginary fields after the frequency, for a model built with args."""
     model = tmp_path / "lna_xfmr.spice"
-    assert run(*TYPICAL, "--out", str(model)).returncode == 0
+    assert run(*TYPICAL, *args, "--out", str(model)).returncode == 0
     deck = tmp_path / "check.cir"
+    temp = "" if temperature is None else f".temp {temperature}\n"
     deck.write_text(f"""transformer model check
 .include {model}
-Idrive 0 p1 dc 0 ac 1
+{temp}Idrive 0 p1 dc 0 ac 1
 Xxfmr p1 0 s1 0 lna_xfmr
 Ropen s1 0 1e9
 .control
@@ -227,7 +229,12 @@ wrdata check.txt v(p1) v(s1)
 .end
 """)
     run_ngspice(deck, tmp_path)
-    fields = [float(field) for field in (tmp_path / "check.txt").read_text().splitlines()[1].split()]
+    return [float(field) for field in (tmp_path / "check.txt").read_text().splitlines()[1].split()]
+
+
+def test_model_in_ngspice(tmp_path):
+    """Winding impedance and dot polarity at 100 MHz, where the shunt parasitics are negligible."""
+    fields = primary_driven(tmp_path)
     omega = 2 * math.pi * 100e6
     primary = complex(fields[1], fields[2])
     secondary = complex(fields[3], fields[4])
@@ -288,25 +295,6 @@ def test_winding_tc1_rejects_garbled_value():
 
 def test_winding_tc1_in_ngspice(tmp_path):
     """The primary's resistance at 85 C is 1 + 3.5e-3 * 58 times its value at tnom."""
-    model = tmp_path / "lna_xfmr_tc.spice"
-    assert run(*TYPICAL, "--winding-tc1", "3.5e-3", "--out", str(model)).returncode == 0
-    deck = tmp_path / "check.cir"
-    deck.write_text(f"""transformer model check at 85 C
-.include {model}
-.temp 85
-Idrive 0 p1 dc 0 ac 1
-Xxfmr p1 0 s1 0 lna_xfmr
-Ropen s1 0 1e9
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac lin 1 100e6 100e6
-wrdata check.txt v(p1)
-.endc
-.end
-""")
-    run_ngspice(deck, tmp_path)
-    fields = [float(field) for field in (tmp_path / "check.txt").read_text().splitlines()[1].split()]
+    fields = primary_driven(tmp_path, "--winding-tc1", "3.5e-3", temperature=85)
     resistance = 2 * math.pi * 2.44e9 * 6e-9 / 10
     assert fields[1] == pytest.approx(resistance * (1 + 3.5e-3 * 58), rel=0.01)

@@ -2,8 +2,9 @@
 
 The amplifier is written as its small-signal circuit at one frequency: the
 50 ohm source and the route from the pin to the stage, Cc, the gate line with
-Cex, the bias resistor and the damping branch, M1 and M2 as the stage, the tank (Rq, Ct and the primary), the transformer as Long's
-compact model, the source follower and the 200 fF load. Every node obeys
+Cex, the bias resistor and the damping branch, M1 and M2 as the stage, the
+tank (Rq, Ct and the primary), the transformer as Long's compact model, the
+source follower and the 200 fF load. Every node obeys
 Kirchhoff's current law, Y v = i, and the figures come from the transfer of
 the source and of each noise current to the output.
 

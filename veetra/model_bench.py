@@ -12,10 +12,10 @@ resistors, measured in the fixture at the corner's temperature.
 
 import dataclasses
 import math
-from collections import Counter
 import os
 import re
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -237,10 +237,9 @@ def passive_lines(body, kind, ends, ports, cell, name, bases=None):
         if len(kept) == len(found):
             break
         found = kept
-    found = [line for line, _ in found]
-    if not any(second in pair for line, pair in devices if line in found):
+    if not any(second in pair for _, pair in found):
         raise BenchError(f"{cell} has no {kind} that reads as {name} between {first} and {second}")
-    return found
+    return [line for line, _ in found]
 
 
 def subckt_ports(text, cell):
