@@ -191,3 +191,24 @@ def test_command_line(tmp_path):
     result = run(str(CELL), str(CASES / "resistance_duplicate.res"), "--cell", "cell", "--out", str(out))
     assert result.returncode == 1
     assert result.stderr.startswith("veetra.resistance: error: ")
+
+
+# Estimates moved to another res corner
+
+def test_estimates_move_to_the_corner_values(tmp_path):
+    text = "\n".join(estimated("resistance_corners.res", tmp_path=tmp_path))
+    rows = resistance.read_rows(CASES / "resistance_corners.res")
+    lines = resistance.at_res(text, rows, "cell", "low").splitlines()
+    resistors = {line.split()[0]: line.split()[1:4] for line in lines if line.startswith("R")}
+    assert resistors["Rm1_g"] == ["g", "g_m1", "4.4"]
+    assert resistors["Rm1_vss"] == ["vss", "vss_m1", "6.25"]
+    assert device(lines, "X0")[2] == "g_m1"
+
+
+def test_estimates_that_are_not_the_rows_fail(tmp_path):
+    text = "\n".join(estimated("resistance_corners.res", tmp_path=tmp_path))
+    rows = resistance.read_rows(CASES / "resistance_corners.res")
+    with pytest.raises(ResistanceError, match=r"not in the rows: rm1_vss; missing: none"):
+        resistance.at_res(text, [row for row in rows if row.net != "vss"], "cell", "low")
+    with pytest.raises(ResistanceError, match="0 definitions of .subckt other"):
+        resistance.at_res(text, rows, "other", "low")

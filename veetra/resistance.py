@@ -327,6 +327,34 @@ def estimate_netlist(extracted, rows_path, out, cell, res="high"):
     return rows
 
 
+def at_res(text, rows, cell, res, origin="netlist"):
+    """An estimated netlist with cell's estimates set to their values at res.
+
+    Every estimate resistor in the cell must be one of the rows, on the row's
+    nets, and every row must be there.
+    """
+    lines = logical_lines(text)
+    start, end = subckt_span(lines, cell, origin)
+    wanted = {row.resistor.lower(): row for row in rows}
+    present = {estimate.name for estimate in estimates(lines[start + 1:end])}
+    if present != set(wanted):
+        extra = ", ".join(sorted(present - set(wanted))) or "none"
+        missing = ", ".join(sorted(set(wanted) - present)) or "none"
+        raise ResistanceError(f"{origin}: the estimates of {cell} are not its rows' "
+                              f"(not in the rows: {extra}; missing: {missing})")
+    for k in range(start + 1, end):
+        fields = lines[k].split()
+        row = wanted.get(fields[0].lower()) if fields else None
+        if row is None:
+            continue
+        if [field.lower() for field in fields[1:3]] != [row.net.lower(), row.node.lower()]:
+            raise ResistanceError(f"{origin}: {fields[0]} in {cell} does not join "
+                                  f"{row.net} to {row.node}")
+        fields[3] = repr(row.at(res))
+        lines[k] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
 # Reading an estimated netlist back
 
 def estimates(lines):
