@@ -1,7 +1,7 @@
 # Veetra build, benches and sign-off
 
 CELLS := lna_stage lna_bias lna_fastcharge lna_buffer
-BENCHES := ac noise stability supply wake loop model sequencer flow
+BENCHES := ac noise stability supply currents wake loop model sequencer flow
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON := python3

@@ -495,3 +495,9 @@ otherwise.
        1.9 us, enough for a 1.5 us wake-up and the final window.
      - ``layout/resistance.tcl``; ``make benches``; the wake bench (about
        300 s at tt).
+   * - 38
+     - With the low-R estimates and 45 uA the stage drew 2.83 mA at ff_hot,
+       because the replica's cascode drains on x, not near vdda.
+     - low
+     - Open after three attempts.
+     - row stage_current_own_res.

@@ -405,3 +405,19 @@ degeneration units went from 14 to 20 um (about 480 ohm, 120 times the source
 winding, its routes and M1's source estimate), the follower from L 0.5 to
 0.35 and its load Mfl from 1 to 0.42 um. The scratch runs then read 2.63 mA at
 tt and 0.167 V of compliance at ss_cold.
+
+Stage over its budget at ff_hot with the low-R estimates
+--------------------------------------------------------
+
+The sign-off's netlists carry the high-R estimates at every corner, and the
+supply bench feeds iref from a pfet mirror that delivers 44.7 uA at ff_hot.
+Together they hid a miss: with the low-R estimates and 45 uA into iref the
+stage drew 2.83 mA at ff_hot against its 2.8 mA budget. The replica's
+cascode M2r is a diode on x, 1.18 V at ff_hot, while M2's drain is the tank
+at 1.96 V, and through the LVT cascode's drain-induced barrier lowering d1
+settles 61 mV above d1r, so M1 at L 0.15 um carries 4.7 % more than 60 times
+the reference. The gap follows vdda (1 mV at ss_cold, 24 mV at tt). Row
+stage_current_own_res now runs the currents deck with each corner's own
+estimates and 45 uA. A longer cascode and a trim amplifier that holds d1r at
+d1 both fixed the current but cost the noise figure or the buffer's spread
+(``doc/attempts/stage_current_*.rst``), so the row stays open.

@@ -55,6 +55,7 @@ in `build/bench_seconds.txt`.
 | analog supply current | 3.71 mA | | 4.29 mA | at most 8 mA at tt | supply |
 | power-down current | 0.007 uA | 0.070 uA (ff_hot) | 0.93 uA | at most 1 uA | supply |
 | stage current | 2.63 mA | 2.73 mA (ff_hot), least 2.49 mA (ss_cold) | 0.07 mA | budget 2.8 mA | supply |
+| the same with each corner's own estimates and 45 uA into iref | 2.76 mA | 2.83 mA (ff_hot), missed | -0.03 mA | budget 2.8 mA | currents |
 | its spread under 20 seeds at tt | 6.8 % | | -1.8 % | our own 5 % | supply |
 | the same under 20 seeds at ff_hot, printed | | 3.21 mA (10 of 20 seeds over) | -0.41 mA | budget 2.8 mA | supply |
 | buffer current | 0.99 mA | 1.05 mA (ff_hot), least 0.91 mA (ss_cold) | 0.05 mA | budget 1.1 mA | supply |
@@ -76,7 +77,9 @@ in `build/bench_seconds.txt`.
 
 Every binding row of the specification is met at the five corners, with the
 noise figure 0.23 dB inside its 5 dB at ss_hot once the vg line and the route
-from the rfin pin are counted with every other estimate. The locked mismatch
+from the rfin pin are counted with every other estimate. The stage's 2.8 mA
+budget from the specification's text is missed at ff_hot by 0.03 mA once the
+low-R estimates and an ideal 45 uA are used, as described below. The locked mismatch
 rows (20 fixed seeds at tt) read gain of 18.7 dB or more and S11 of -13.7 dB or
 better. The datasheet (`doc/datasheet.rst`) gives every row at every corner,
 the spread of the block currents over the corners, out's level in power-down,
@@ -120,6 +123,18 @@ The bias holds the currents to 9 % (stage) and 17 % (buffer) over the corners
 from a fixed 45 uA. Part of it is the bench's reference source, a pfet mirror
 that has 0.17 V at ss_cold; the rest is M1's short channel, whose current
 follows its drain voltage.
+
+The supply bench runs the sign-off's netlists, whose estimates sit at the
+high-R corner everywhere, from that pfet source. With the low-R estimates of
+the fast corners and the 45 uA the datasheet asks for, the `currents` bench
+reads 2.83 mA at ff_hot, over the 2.8 mA budget (row stage_current_own_res).
+The replica's cascode M2r is a diode on x, 1.18 V at ff_hot, while M2's drain
+is the tank near vdda, so the LVT cascode's drain-induced barrier lowering
+puts d1 61 mV above d1r and M1 runs 4.7 % over 60 times the reference. A
+longer cascode and a trim amplifier that holds d1r at d1 both brought the
+current under the budget, but the first cost the noise figure and the second
+the buffer's spread (`doc/attempts/stage_current_*.rst`), so the row stays in
+`signoff/pending`.
 
 The wake bench co-simulates the sequencer in Icarus with count = 0, the least
 allowed setting, which gives the sequencer's eight-cycle floor, so its figure
@@ -275,7 +290,7 @@ remaining slots. Each bench runs its mismatch samples on one core, so at most
 | `tb/` | the sequencer's self-checking testbench and its reset test |
 | `flow/` | the OpenROAD flow's configuration and constraints for the sequencer |
 | `benches/` | the ngspice decks and their shared sources |
-| `veetra/` | the transformer sizing tool, the measurement code, the resistance estimates' insertion, the model and the command benches (loop gain, model, sequencer, flow), the two-tone run, the compression measurement, the plots and the datasheet generator |
+| `veetra/` | the transformer sizing tool, the measurement code, the resistance estimates' insertion, the model and the command benches (loop gain, model, sequencer, flow, and the currents deck on the cells with their own res corner's estimates), the two-tone run, the compression measurement, the plots and the datasheet generator |
 | `tests/` | unit tests, our own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the amplifier and each drawn cell), the locked limits and the pending list |
 | `doc/` | the datasheet and its plots, the design review, the design-failure notes, the crossings, the two-tone record, the recorded attempts and the layout pictures |
