@@ -410,8 +410,8 @@ Stage over its budget at ff_hot with the low-R estimates
 --------------------------------------------------------
 
 The sign-off's netlists carry the high-R estimates at every corner, and the
-supply bench feeds iref from a pfet mirror that delivers 44.7 uA at ff_hot.
-Together they hid a miss: with the low-R estimates and 45 uA into iref the
+supply bench feeds iref from a pfet mirror, not an ideal 45 uA. Together
+they hid a miss: with the low-R estimates and 45 uA into iref the
 stage drew 2.83 mA at ff_hot against its 2.8 mA budget. The replica's
 cascode M2r is a diode on x, 1.18 V at ff_hot, while M2's drain is the tank
 at 1.96 V, and through the LVT cascode's drain-induced barrier lowering d1

@@ -79,9 +79,9 @@ Every binding row of the specification is met at the five corners, with the
 noise figure 0.23 dB inside its 5 dB at ss_hot once the vg line and the route
 from the rfin pin are counted with every other estimate. The stage's 2.8 mA
 budget from the specification's text is missed at ff_hot by 0.03 mA once the
-low-R estimates and an ideal 45 uA are used, as described below. The locked mismatch
-rows (20 fixed seeds at tt) read gain of 18.7 dB or more and S11 of -13.7 dB or
-better. The datasheet (`doc/datasheet.rst`) gives every row at every corner,
+low-R estimates and an ideal 45 uA are used, as described below. The locked
+mismatch rows (20 fixed seeds at tt) read gain of 18.7 dB or more and S11 of
+-13.7 dB or better. The datasheet (`doc/datasheet.rst`) gives every row at every corner,
 the spread of the block currents over the corners, out's level in power-down,
 the model's figures and the noise and gain budgets, with the amplifier's noise
 parameters at every corner.
