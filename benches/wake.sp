@@ -1,4 +1,4 @@
-* Veetra wake bench: wake edge to output within 1 dB of final, sequencer co-simulated
+* Veetra wake bench: wake edge to output within 1 dB of its last 100 ns, sequencer co-simulated
 
 .include ../spice/lna.spice
 .include ../spice/lna_xfmr.spice
@@ -40,8 +40,9 @@ set wr_singlescale
 set wr_vecnames
 * 20 ps steps, since 25 ps reads 0.1 dB more gain. The run ends 1.82 us after
 * the wake edge, which covers a wake-up of 1.5 us and the 100 ns final window.
-* out still rises by about 0.03 dB per 100 ns at ss_cold, so a shorter run
-* reads an earlier wake-up there.
+* out is still rising then, by about 0.02 dB per 100 ns at ss_cold, so a
+* shorter run reads an earlier wake-up there and a settled final a later one
+* (0.63 us at ss_cold in a 6 us run of this deck).
 tran 20p 1.9u 0 20p
 wrdata wake.txt v(wake) v(en) v(out)
 .endc

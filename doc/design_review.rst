@@ -501,3 +501,9 @@ otherwise.
      - low
      - Open after three attempts.
      - row stage_current_own_res.
+   * - 39
+     - The wake rows' final was taken while out still rose, so the wake-up
+       read 0.57 us at ss_cold against 0.63 us settled.
+     - low
+     - The documents say where final is taken.
+     - 6 us runs at ss_cold and ss_hot, outside ``make``.

@@ -421,3 +421,27 @@ stage_current_own_res now runs the currents deck with each corner's own
 estimates and 45 uA. A longer cascode and a trim amplifier that holds d1r at
 d1 both fixed the current but cost the noise figure or the buffer's spread
 (``doc/attempts/stage_current_*.rst``), so the row stays open.
+
+Wake-up judged against an amplitude still rising
+------------------------------------------------
+
+The wake rows take final as the mean amplitude over the last 100 ns of the
+1.9 us run, 1.72 to 1.82 us after the wake edge, but the documents described
+it as the settled amplitude. out is still rising there at every corner, by
+0.024 dB from one 100 ns window to the next at ss_cold. In 6 us runs of the
+same deck at ss_cold and ss_hot, whose last 0.6 us move by 0.0002 dB at most,
+that window sits 0.12 and 0.10 dB below the settled amplitude, and the wake-up
+against the settled amplitude reads 0.63 and 0.48 us where the sign-off reads
+0.57 and 0.46 us. The 1.5 us row holds either way, and ss_hot stays within the
+0.5 us stretch row by 17 ns. The bench is unchanged, and the rows' description
+in the datasheet, the README and the pending list now say where final is
+taken.
+
+Reference compliance quoted from an earlier stage
+-------------------------------------------------
+
+The README asked for a reference source that works 0.20 V below vdda at
+ss_cold. That was the headroom before M1 went to 120 fingers. The sign-off's
+iref_headroom row reads 0.167 V there, so a source built for 0.20 V of
+compliance runs out of it at ss_cold and delivers less than 45 uA. The README
+now gives the row's figure.

@@ -290,3 +290,43 @@ def test_measure_missing_twice_or_garbled_fails(tmp_path):
         datasheet.read_measure(log, "idd")
     with pytest.raises(DatasheetError, match="no such file"):
         datasheet.read_measure(tmp_path / "absent.log", "idd")
+
+
+# The wake row's final window
+
+WAKE_DECK = """* wake deck
+Vwake wake_source 0 pwl(0 0 81n 0 82n {vddd})
+.control
+tran 20p 1.9u 0 20p
+.endc
+"""
+
+
+def wake_deck(tmp_path, monkeypatch, text):
+    path = tmp_path / "wake.sp"
+    path.write_text(text)
+    monkeypatch.setattr(datasheet, "WAKE_BENCH", path)
+
+
+def test_final_window_ends_with_the_run(tmp_path, monkeypatch):
+    wake_deck(tmp_path, monkeypatch, WAKE_DECK)
+    start, end = datasheet.wake_final_us()
+    assert start == pytest.approx(1.7185)
+    assert end == pytest.approx(1.8185)
+
+
+def test_deck_without_a_tran_line_fails(tmp_path, monkeypatch):
+    wake_deck(tmp_path, monkeypatch, WAKE_DECK.replace("tran 20p 1.9u 0 20p\n", ""))
+    with pytest.raises(DatasheetError, match="no tran line"):
+        datasheet.wake_final_us()
+
+
+def test_wake_row_names_its_final_window(tmp_path, monkeypatch):
+    wake_deck(tmp_path, monkeypatch, WAKE_DECK)
+    wake = Row("wake", "wake.wake_us", maximum=1.5, unit="us",
+               about="enable to output amplitude within 1 dB of final")
+    stretch = Row("wake_stretch", "wake.wake_us", maximum=0.5, unit="us", stretch=True)
+    config = datasheet.Config(tmp_path, [], [wake, stretch], [], [], [])
+    assert datasheet.measured(wake, config).endswith(
+        "Final is the mean amplitude 1.72 to 1.82 us after the wake edge, while out is still rising")
+    assert datasheet.measured(stretch, config) == "as wake"

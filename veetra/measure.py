@@ -567,6 +567,9 @@ def envelope(time, values, tone):
 def settling(time, wake, enable, out, *, tone, available, threshold, floor_db, window=100e-9):
     """Wake-up time from the wake edge until the output stays within 1 dB of final.
 
+    Final is the mean amplitude over the record's last window, so a record that
+    ends before out has settled reads an early wake-up.
+
     Returns a dict with wake_us, gain_db and en_delay_us.
     """
     time = np.asarray(time, dtype=float)

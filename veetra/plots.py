@@ -81,7 +81,7 @@ def noise_curves(paths, narrow=False):
 
 
 def wake_curves(paths, thresholds):
-    """Output envelope against its final value and en, by corner, in time from the wake edge."""
+    """Output envelope against its mean over the last 100 ns and en, by corner, in time from the wake edge."""
     curves = {}
     for corner, path in paths.items():
         data = measure.read_wrdata(path)
@@ -165,11 +165,11 @@ def wake_figure(curves, limit):
         axes.plot(ends, relative, color=colour, linewidth=1.2, label=f"{corner}, out envelope")
         enable_axes.plot(time, enable, color=colour, linewidth=0.8, linestyle=":",
                          label=f"{corner}, en")
-    axes.axhspan(-1, 1, color="0.9", zorder=0, label="within 1 dB of final")
+    axes.axhspan(-1, 1, color="0.9", zorder=0, label=f"within 1 dB of the last {FINAL_WINDOW * 1e9:g} ns")
     axes.axvline(limit, color="darkred", linestyle="--", linewidth=1.5,
                  label=f"limit, {limit:g} us")
     axes.set_xlabel("time from the wake edge (us)")
-    axes.set_ylabel("output envelope against final (dB)")
+    axes.set_ylabel(f"output envelope against its last {FINAL_WINDOW * 1e9:g} ns (dB)")
     axes.set_ylim(FLOOR_DB, 5)
     enable_axes.set_ylabel("en (V)")
     enable_axes.set_ylim(-0.1, 2.5)

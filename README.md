@@ -63,7 +63,7 @@ in `build/bench_seconds.txt`.
 | the same under 20 seeds at ff_hot, printed | | 1.27 mA (7 of 20 seeds over) | -0.17 mA | budget 1.1 mA | supply |
 | bias current, with the reference | 0.091 mA | 0.096 mA (ff_hot) | 0.004 mA | budget 0.1 mA | supply |
 | vdda less the iref pin, 45 uA | 0.48 V | 0.17 V (ss_cold) | 0.02 V | at least 0.15 V | supply |
-| wake-up from the wake edge, count = 0 | 0.35 us | 0.57 us (ss_cold) | 0.93 us | at most 1.5 us, stretch 0.5 us | wake |
+| wake-up from the wake edge, count = 0, final taken 1.72 to 1.82 us after the edge | 0.35 us | 0.57 us (ss_cold) | 0.93 us | at most 1.5 us, stretch 0.5 us | wake |
 | gain after wake-up, transient | 19.3 dB | 17.8 dB (ff_hot) | 5.8 dB | at least 12 dB | wake |
 | bias loop phase margin, fc low and high | 107 deg | 106 deg (ff_cold) | 61 deg | at least 45 deg | loop |
 | IIP3 from the model | -9.5 dBm | -12.8 dBm (ss_cold) | 2.2 dB | at least -15 dBm | model |
@@ -138,12 +138,18 @@ the buffer's spread (`doc/attempts/stage_current_*.rst`), so the row stays in
 
 The wake bench co-simulates the sequencer in Icarus with count = 0, the least
 allowed setting, which gives the sequencer's eight-cycle floor, so its figure
-includes the synchroniser's 81 ns and 250 ns of fast charge. The wake-up at
-ss_cold reads 0.57 us, over the 0.5 us stretch row, against 0.50 us on the
-earlier 240-finger stage; the split of that change between the stage and the
-bias was not measured. The two-tone transients at tt and ss_cold and their
-comparison with the model (`doc/linearity.rst`) were run on the earlier stage
-and not again on this one.
+includes the synchroniser's 81 ns and 250 ns of fast charge. Its final
+amplitude is the mean over 1.72 to 1.82 us after the wake edge, while out is
+still rising (in the sign-off's waveforms the window reads 0.024 dB above the
+100 ns before it at ss_cold, and 0.001 dB at ff_hot). The wake-up at ss_cold
+reads 0.57 us, over the 0.5 us stretch row, against 0.50 us on the earlier
+240-finger stage; the split of that change between the stage and the bias was
+not measured. Against the settled amplitude, taken from 6 us runs of the same
+deck at ss_cold and ss_hot outside `make`, whose last 0.6 us move by 0.0002 dB
+at most, that window sits 0.12 and 0.10 dB low and the wake-up reads 0.63 us at
+ss_cold and 0.48 us at ss_hot, against 0.57 and 0.46 us in the sign-off. The
+two-tone transients at tt and ss_cold and their comparison with the model
+(`doc/linearity.rst`) were run on the earlier stage and not again on this one.
 
 ## Gate, contact and route resistance
 
@@ -192,7 +198,7 @@ allowed for.
 | item | value |
 |---|---|
 | iref | 45 uA into the iref pin from a source on vdda |
-| iref compliance | the source must deliver it with its output 0.20 V below vdda at ss_cold (1.62 V, -40 C); the row iref_headroom holds at least 0.15 V |
+| iref compliance | the source must deliver 45 uA with only 0.167 V between vdda and iref at ss_cold (1.62 V, -40 C), the supply bench's figure in the results above; the row iref_headroom holds at least 0.15 V |
 | vdda | 1.62 to 1.98 V |
 | vddd (sequencer and its output buffers) | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
