@@ -270,8 +270,8 @@ The project needs these tools on the machine:
 `signoff/pending` lists every row that is not met yet and every part of the
 specification that is not built yet.
 
-On this machine `bash .ci/run` on a clean clone with an empty HOME took 987 s
-(16.5 minutes) of wall time, most of it the amplifier's `signoff run` (836 s
+On this machine `bash .ci/run` on a clean clone with an empty HOME took 1133 s
+(18.9 minutes) of wall time, most of it the amplifier's `signoff run` (900 s
 for its rows at five corners, with the mismatch samples, the five wake
 transients, the model bench and the OpenROAD flow run in parallel). The
 crossings run and the two-tone run are kept out of CI; the crossings took 40
