@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from veetra.measure import SHARE_BLOCKS, MeasureError, covers, read_wrdata, scale_of
+from veetra.measure import FINAL_WINDOW, SHARE_BLOCKS, MeasureError, covers, read_wrdata, scale_of
 from veetra.units import Parser, parse_value
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,43 +57,6 @@ def reference_ua():
 
 IREF_SOURCE = ROOT / "benches" / "iref_source.spice"
 WAKE_BENCH = ROOT / "benches" / "wake.sp"
-FINAL_WINDOW_S = 100e-9
-
-
-def wake_final_us():
-    """Start and end of the wake bench's final window, in us from the wake edge.
-
-    The edge is taken halfway up the last step of Vwake's pwl, as the
-    measurement finds it at half of vddd, and the window ends with the run.
-    """
-    try:
-        text = WAKE_BENCH.read_text()
-    except OSError as error:
-        raise DatasheetError(f"{WAKE_BENCH}: cannot read: {error}") from None
-    stop = re.search(r"^tran\s+\S+\s+(\S+)", text, re.MULTILINE)
-    wake = re.search(r"^Vwake\s+\S+\s+\S+\s+pwl\(([^)]*)\)", text, re.MULTILINE)
-    if not stop or not wake:
-        raise DatasheetError(f"{WAKE_BENCH}: no tran line or no Vwake pwl")
-    try:
-        end = parse_value(stop.group(1))
-        times = [parse_value(word) for word in wake.group(1).split()[0::2]]
-    except ValueError:
-        raise DatasheetError(f"{WAKE_BENCH}: a time of the tran line or of Vwake is not a number") from None
-    if len(times) < 2:
-        raise DatasheetError(f"{WAKE_BENCH}: Vwake's pwl has no step")
-    edge = (times[-2] + times[-1]) / 2
-    return (end - edge - FINAL_WINDOW_S) * 1e6, (end - edge) * 1e6
-
-
-def measured(row, config):
-    """What a row measures, with the wake row narrowed to the bench's own final."""
-    text = escape(row.about) or same_as(row, config)
-    if row.figure == "wake.wake_us" and row.about:
-        start, end = wake_final_us()
-        text += (f". Final is the mean amplitude {start:.2f} to {end:.2f} us after the wake edge, "
-                 "while out is still rising")
-    return text
-
 CLOCK_MHZ = 32
 SOURCE_OHM = 50
 LOAD_FF = 200
@@ -1017,6 +980,41 @@ def escape(text):
 
 def share(figures, name):
     return fmt(figures[name]) if figures else "not in this run"
+
+
+def wake_final_us():
+    """Start and end of the wake bench's final window, in us from the wake edge.
+
+    The edge is taken halfway up the last step of Vwake's pwl, as the
+    measurement finds it at half of vddd, and the window ends with the run.
+    """
+    try:
+        text = WAKE_BENCH.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{WAKE_BENCH}: cannot read: {error}") from None
+    stop = re.search(r"^tran\s+\S+\s+(\S+)", text, re.MULTILINE)
+    wake = re.search(r"^Vwake\s+\S+\s+\S+\s+pwl\(([^)]*)\)", text, re.MULTILINE)
+    if not stop or not wake:
+        raise DatasheetError(f"{WAKE_BENCH}: no tran line or no Vwake pwl")
+    try:
+        end = parse_value(stop.group(1))
+        times = [parse_value(word) for word in wake.group(1).split()[0::2]]
+    except ValueError:
+        raise DatasheetError(f"{WAKE_BENCH}: a time of the tran line or of Vwake is not a number") from None
+    if len(times) < 2:
+        raise DatasheetError(f"{WAKE_BENCH}: Vwake's pwl has no step")
+    edge = (times[-2] + times[-1]) / 2
+    return (end - edge - FINAL_WINDOW) * 1e6, (end - edge) * 1e6
+
+
+def measured(row, config):
+    """What a row measures, with the wake row narrowed to the bench's own final."""
+    text = escape(row.about) or same_as(row, config)
+    if row.figure == "wake.wake_us" and row.about:
+        start, end = wake_final_us()
+        text += (f". Final is the mean amplitude {start:.2f} to {end:.2f} us after the wake edge, "
+                 "while out is still rising")
+    return text
 
 
 def same_as(row, config):

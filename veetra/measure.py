@@ -22,6 +22,7 @@ ENVELOPE_SAMPLES = 32
 
 SETTLED_DB = 1.0
 FLAT_DB = 0.1
+FINAL_WINDOW = 100e-9
 
 # Relative slack on a frequency that must lie inside a sweep
 EDGE_TOLERANCE = 1e-6
@@ -564,7 +565,7 @@ def envelope(time, values, tone):
     return starts + period, amplitude
 
 
-def settling(time, wake, enable, out, *, tone, available, threshold, floor_db, window=100e-9):
+def settling(time, wake, enable, out, *, tone, available, threshold, floor_db, window=FINAL_WINDOW):
     """Wake-up time from the wake edge until the output stays within 1 dB of final.
 
     Final is the mean amplitude over the record's last window, so a record that
@@ -753,7 +754,7 @@ def parser():
                       help="level at which wake and en are taken as risen")
     wake.add_argument("--floor-db", type=argument_value, required=True, metavar="DB",
                       help="least final gain")
-    wake.add_argument("--window", type=positive, default=100e-9, metavar="S",
+    wake.add_argument("--window", type=positive, default=FINAL_WINDOW, metavar="S",
                       help="final window (default 100 ns)")
     return result
 

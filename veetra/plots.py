@@ -13,13 +13,12 @@ import numpy as np
 
 from veetra import measure
 from veetra.datasheet import BAND, CONFIG, PLOT_FOLDER, PLOTS, RUN, DatasheetError, load_config, shown
-from veetra.measure import MeasureError
+from veetra.measure import FINAL_WINDOW, MeasureError
 from veetra.units import Parser
 
 WINDOW = (1.5e9, 3.5e9)
 TONE = 2.44e9
 RS = 50.0
-FINAL_WINDOW = 100e-9
 FLOOR_DB = -40.0
 
 SIZE_INCHES = (6.4, 4.0)
@@ -81,7 +80,7 @@ def noise_curves(paths, narrow=False):
 
 
 def wake_curves(paths, thresholds):
-    """Output envelope against its mean over the last 100 ns and en, by corner, in time from the wake edge."""
+    """Output envelope against its mean over the final window and en, by corner, in time from the wake edge."""
     curves = {}
     for corner, path in paths.items():
         data = measure.read_wrdata(path)
