@@ -425,17 +425,17 @@ d1 both fixed the current but cost the noise figure or the buffer's spread
 Wake-up judged against an amplitude still rising
 ------------------------------------------------
 
-The wake rows take final as the mean amplitude over the last 100 ns of the
-1.9 us run, 1.72 to 1.82 us after the wake edge, but the documents described
-it as the settled amplitude. out is still rising there at every corner, by
-0.024 dB from one 100 ns window to the next at ss_cold. In 6 us runs of the
-same deck at ss_cold and ss_hot, whose last 0.6 us move by 0.0002 dB at most,
-that window sits 0.12 and 0.10 dB below the settled amplitude, and the wake-up
-against the settled amplitude reads 0.63 and 0.48 us where the sign-off reads
-0.57 and 0.46 us. The 1.5 us row holds either way, and ss_hot stays within the
-0.5 us stretch row by 17 ns. The bench is unchanged, and the rows' description
-in the datasheet, the README and the pending list now say where final is
-taken.
+The wake rows take final as the mean amplitude over the last 100 ns of the 1.9
+us run, 1.72 to 1.82 us after the wake edge, but the documents described it as
+the settled amplitude. In the sign-off's waveforms out is still rising there at
+every corner, by 0.024 dB from one 100 ns window to the next at ss_cold. In 6
+us runs of the same deck at ss_cold and ss_hot, whose last 0.6 us move by
+0.0002 dB at most, that window sits 0.12 and 0.10 dB below the settled
+amplitude, and the wake-up against the settled amplitude reads 0.63 and 0.48 us
+where the sign-off reads 0.57 and 0.46 us. The 1.5 us row holds either way, and
+ss_hot stays within the 0.5 us stretch row by 17 ns. The bench is unchanged,
+and the rows' description in the datasheet, the README and the pending list now
+say where final is taken.
 
 Reference compliance quoted from an earlier stage
 -------------------------------------------------
